@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# Makefile : arago-quad build, simulation, trim and test
+# ---------------------------------------------------------------------------
+
+CORNER ?= tt
+TEMP   ?=
+VDD    ?=
+BENCH  ?= osc
+PYTHON ?= python3
+
+LEAVES  := aq_ddta aq_rc aq_bias aq_dac aq_buf
+SOURCES := $(wildcard cells/src/*.cir)
+SCHEMS  := $(patsubst cells/src/%.cir,cells/%.sch,$(SOURCES))
+NETLIST := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+HEADERS := build/corners/tt.spice build/corners/ss_cold.spice build/corners/ff_hot.spice
+
+.PHONY: all netlist schematics sim trim test pytest signoff clean
+.PHONY: layout drc lvs pex model datasheet sweep crossings
+
+all: netlist
+
+# ---- schematics and netlists ----------------------------------------------
+
+schematics: $(SCHEMS)
+
+cells/%.sch cells/%.sym: cells/src/%.cir cells/schgen.tcl
+	tclsh cells/schgen.tcl $<
+
+netlist: $(NETLIST) $(HEADERS)
+
+build/netlist/%.spice: cells/%.sch $(SCHEMS) cells/netlist.tcl
+	tclsh cells/netlist.tcl $* build/netlist
+
+build/corners/%.spice: sim/corners.tcl
+	tclsh sim/corners.tcl $@ $*
+
+# ---- simulation -----------------------------------------------------------
+
+sim: netlist
+	tclsh sim/run.tcl $(BENCH) $(CORNER) $(TEMP) $(VDD)
+
+trim: netlist
+	$(PYTHON) -m aq.trim --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+
+# ---- tests and sign-off ---------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/arago_quad.toml
+
+# ---- not built yet --------------------------------------------------------
+
+layout drc lvs pex model datasheet sweep crossings:
+	@echo "make $@: not built yet"
+	@exit 1
+
+clean:
+	rm -rf build

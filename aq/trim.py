@@ -1,0 +1,224 @@
+# ---------------------------------------------------------------------------
+# trim.py : production trim of the oscillator to 8.00 MHz
+# ---------------------------------------------------------------------------
+"""Production trim.
+
+    python3 -m aq.trim --corner tt [--temp T] [--vdd V]     by hand, nominal devices
+    python3 -m aq.trim --signoff                              as the trim bench of signoff
+
+One ngspice session holds the whole macro. The code is changed with
+alterparam and reset, so a mismatch sample keeps its draw through the search.
+"""
+
+import argparse
+import os
+import pathlib
+import queue
+import subprocess
+import sys
+import threading
+import time
+
+import numpy
+
+from aq import rawfile, signal
+
+TARGET_HZ = 8.00e6
+ENABLE_S = 1e-6
+SEARCH_STOP_S = 22e-6
+SEARCH_WINDOW_S = (12e-6, 22e-6)
+FINAL_STOP_S = 30e-6
+FINAL_WINDOW_S = (20e-6, 30e-6)
+MIN_AMPLITUDE_V = 0.150
+FLAT_PCT = 2.0
+COMMAND_TIMEOUT_S = 900
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# ---- ngspice session ------------------------------------------------------
+
+class Session:
+    """ngspice in pipe mode, one command at a time."""
+
+    def __init__(self, deck, workdir):
+        self.workdir = workdir
+        self.log = open(workdir / "trim.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)], cwd=workdir, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        threading.Thread(target=self.reader, daemon=True).start()
+        self.count = 0
+        self.command("set num_threads=1")
+
+    def reader(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        deadline = time.monotonic() + COMMAND_TIMEOUT_S
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                raise TrimError(f"ngspice timed out on: {text}") from None
+            if line is None:
+                raise TrimError(f"ngspice exited during: {text}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        for fault in ("Error", "error:", "doAnalyses", "aborted", "Timestep too small"):
+            if fault in output:
+                raise TrimError(f"ngspice failed on '{text}': {output.strip()[-400:]}")
+        return output
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.log.close()
+
+
+# ---- deck -----------------------------------------------------------------
+
+def write_deck(workdir, header, netlists):
+    lines = ["trim deck: aq_top with its mixer loads, code set by alterparam",
+             f".include {header}"]
+    lines += [f".include {path}" for path in netlists]
+    lines += [f".include {ROOT / 'cells' / 'aq_core.spice'}",
+              f".include {ROOT / 'cells' / 'aq_top.spice'}",
+              f".include {ROOT / 'benches' / 'mixer_load.spice'}",
+              f".param code=64 ten={ENABLE_S}",
+              f".include {ROOT / 'benches' / 'top_harness.spice'}",
+              ".end"]
+    deck = workdir / "trim.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run_code(session, code, stop):
+    session.command(f"alterparam code={code}")
+    session.command("reset")
+    session.command(f"tran 1n {stop} 0 2n")
+    name = f"trim_{code}.raw"
+    session.command(f"write {name} v(iout) v(qout) i(vdd)")
+    plot = rawfile.read(session.workdir / name)[-1]
+    return plot["time"], plot["v(iout)"], plot["v(qout)"], plot["i(vdd)"]
+
+
+# ---- search ---------------------------------------------------------------
+
+def search(session):
+    """Bisect on the bits from the MSB, then take the nearer neighbour."""
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            t, i, _, _ = run_code(session, code, SEARCH_STOP_S)
+            measured[code] = signal.frequency(t, i, *SEARCH_WINDOW_S)
+            print(f"trim: code {code:3d}  {measured[code] / 1e6:.4f} MHz", file=sys.stderr)
+        return measured[code]
+
+    code = 0
+    for bit in range(6, -1, -1):
+        trial = code | (1 << bit)
+        if frequency(trial) <= TARGET_HZ:
+            code = trial
+    candidates = [code] + ([code + 1] if code < 127 else [])
+    return min(candidates, key=lambda c: abs(frequency(c) - TARGET_HZ))
+
+
+def final(session, code):
+    """Figures at the chosen code. The phase error stands only for a run whose
+    outputs both settle at the full amplitude, so a sample that merely rings
+    down from its preset cannot pass the phase row."""
+    t, i, q, supply = run_code(session, code, FINAL_STOP_S)
+    start, stop = FINAL_WINDOW_S
+    f = signal.frequency(t, i, start, stop)
+    window = (t >= start) & (t <= stop)
+    figures = {
+        "code": code,
+        "f_mhz": f / 1e6,
+        "f_err_pct": abs(f - TARGET_HZ) / TARGET_HZ * 100,
+        "thd_i_pct": signal.thd_pct(t, i, start, stop),
+        "amp_min_mv": signal.amp_min(t, i, q, start, stop) * 1e3,
+        "idd_ma": -numpy.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0]) * 1e3,
+    }
+    unsettled = [name for name, wave in (("I", i), ("Q", q))
+                 if not signal.settled(t, wave, start, stop, MIN_AMPLITUDE_V, FLAT_PCT)]
+    if unsettled:
+        print(f"trim: {' and '.join(unsettled)} not settled at {MIN_AMPLITUDE_V * 1e3:.0f} mV "
+              f"or more at code {code}, so no phase error is reported", file=sys.stderr)
+    else:
+        figures["phase_err_deg"] = signal.phase_error_deg(t, i, q, start, stop)
+    return figures
+
+
+# ---- entry ----------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="production trim to 8.00 MHz")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp")
+    parser.add_argument("--vdd")
+    parser.add_argument("--signoff", action="store_true")
+    args = parser.parse_args(argv)
+
+    if args.signoff:
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlists = [os.environ["SIGNOFF_NETLIST"]]
+        tag = os.environ.get("SIGNOFF_CORNER", "signoff")
+    else:
+        tag = args.corner + (f"_{args.temp}C" if args.temp else "") + (f"_{args.vdd}V" if args.vdd else "")
+        workdir = ROOT / "build" / "trim" / tag
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        extra = [x for x in (args.temp, args.vdd) if x]
+        subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), args.corner, *extra],
+                       check=True)
+        netlists = [ROOT / "build" / "netlist" / f"{cell}.spice"
+                    for cell in ("aq_ddta", "aq_rc", "aq_bias", "aq_dac", "aq_buf")]
+        for path in netlists:
+            if not path.exists():
+                raise SystemExit(f"trim: {path} is missing (run make netlist)")
+
+    deck = write_deck(workdir, header, netlists)
+    session = Session(deck, workdir)
+    try:
+        code = search(session)
+        figures = final(session, code)
+    except (TrimError, rawfile.RawFileError, signal.MeasurementError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
+
+    result = workdir / "trim.txt"
+    result.write_text(f"code = {figures['code']}\nf_err_pct = {figures['f_err_pct']:.4f}\n")
+    if not args.signoff:
+        print(f"trim {tag}: code {figures['code']}, {figures['f_mhz']:.4f} MHz, "
+              f"residual {figures['f_err_pct']:.3f}% (written to {result.relative_to(ROOT)})")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,337 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {aq_ota.sch : generated from cells/src/aq_ota.cir by cells/schgen.tcl} 0 -140 0 0 0.4 0.4 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=INP}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=INN}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=IT[7]}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=IT[6]}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=IT[5]}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=IT[4]}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=IT[3]}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=IT[2]}
+C {iopin.sym} -200 400 0 0 {name=p11 lab=IT[1]}
+C {iopin.sym} -200 440 0 0 {name=p12 lab=IT[0]}
+C {iopin.sym} -200 480 0 0 {name=p13 lab=OP}
+C {iopin.sym} -200 520 0 0 {name=p14 lab=ON}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MP0 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32}
+N 120 -30 120 -50 {lab=drain_p}
+C {lab_pin.sym} 120 -50 0 0 {name=l15 sig_type=std_logic lab=drain_p}
+N 80 0 60 0 {lab=INP}
+C {lab_pin.sym} 60 0 0 0 {name=l16 sig_type=std_logic lab=INP}
+N 120 30 120 50 {lab=IT[0]}
+C {lab_pin.sym} 120 50 0 0 {name=l17 sig_type=std_logic lab=IT[0]}
+N 120 0 160 0 {lab=VSS}
+C {lab_pin.sym} 160 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {32 units} 130 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=MN0 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32}
+N 440 -30 440 -50 {lab=drain_n}
+C {lab_pin.sym} 440 -50 0 0 {name=l19 sig_type=std_logic lab=drain_n}
+N 400 0 380 0 {lab=INN}
+C {lab_pin.sym} 380 0 0 0 {name=l20 sig_type=std_logic lab=INN}
+N 440 30 440 50 {lab=IT[0]}
+C {lab_pin.sym} 440 50 0 0 {name=l21 sig_type=std_logic lab=IT[0]}
+N 440 0 480 0 {lab=VSS}
+C {lab_pin.sym} 480 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {32 units} 450 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 0 0 0 {name=MP1 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1}
+N 760 -30 760 -50 {lab=drain_p}
+C {lab_pin.sym} 760 -50 0 0 {name=l23 sig_type=std_logic lab=drain_p}
+N 720 0 700 0 {lab=INP}
+C {lab_pin.sym} 700 0 0 0 {name=l24 sig_type=std_logic lab=INP}
+N 760 30 760 50 {lab=IT[1]}
+C {lab_pin.sym} 760 50 0 0 {name=l25 sig_type=std_logic lab=IT[1]}
+N 760 0 800 0 {lab=VSS}
+C {lab_pin.sym} 800 0 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {1 unit} 770 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 0 0 0 {name=MN1 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1}
+N 1080 -30 1080 -50 {lab=drain_n}
+C {lab_pin.sym} 1080 -50 0 0 {name=l27 sig_type=std_logic lab=drain_n}
+N 1040 0 1020 0 {lab=INN}
+C {lab_pin.sym} 1020 0 0 0 {name=l28 sig_type=std_logic lab=INN}
+N 1080 30 1080 50 {lab=IT[1]}
+C {lab_pin.sym} 1080 50 0 0 {name=l29 sig_type=std_logic lab=IT[1]}
+N 1080 0 1120 0 {lab=VSS}
+C {lab_pin.sym} 1120 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {1 unit} 1090 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 0 0 0 {name=MP2 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2}
+N 1400 -30 1400 -50 {lab=drain_p}
+C {lab_pin.sym} 1400 -50 0 0 {name=l31 sig_type=std_logic lab=drain_p}
+N 1360 0 1340 0 {lab=INP}
+C {lab_pin.sym} 1340 0 0 0 {name=l32 sig_type=std_logic lab=INP}
+N 1400 30 1400 50 {lab=IT[2]}
+C {lab_pin.sym} 1400 50 0 0 {name=l33 sig_type=std_logic lab=IT[2]}
+N 1400 0 1440 0 {lab=VSS}
+C {lab_pin.sym} 1440 0 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {2 units} 1410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MN2 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2}
+N 1720 -30 1720 -50 {lab=drain_n}
+C {lab_pin.sym} 1720 -50 0 0 {name=l35 sig_type=std_logic lab=drain_n}
+N 1680 0 1660 0 {lab=INN}
+C {lab_pin.sym} 1660 0 0 0 {name=l36 sig_type=std_logic lab=INN}
+N 1720 30 1720 50 {lab=IT[2]}
+C {lab_pin.sym} 1720 50 0 0 {name=l37 sig_type=std_logic lab=IT[2]}
+N 1720 0 1760 0 {lab=VSS}
+C {lab_pin.sym} 1760 0 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {2 units} 1730 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 260 0 0 {name=MP3 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4}
+N 120 230 120 210 {lab=drain_p}
+C {lab_pin.sym} 120 210 0 0 {name=l39 sig_type=std_logic lab=drain_p}
+N 80 260 60 260 {lab=INP}
+C {lab_pin.sym} 60 260 0 0 {name=l40 sig_type=std_logic lab=INP}
+N 120 290 120 310 {lab=IT[3]}
+C {lab_pin.sym} 120 310 0 0 {name=l41 sig_type=std_logic lab=IT[3]}
+N 120 260 160 260 {lab=VSS}
+C {lab_pin.sym} 160 260 0 0 {name=l42 sig_type=std_logic lab=VSS}
+T {4 units} 130 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 260 0 0 {name=MN3 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4}
+N 440 230 440 210 {lab=drain_n}
+C {lab_pin.sym} 440 210 0 0 {name=l43 sig_type=std_logic lab=drain_n}
+N 400 260 380 260 {lab=INN}
+C {lab_pin.sym} 380 260 0 0 {name=l44 sig_type=std_logic lab=INN}
+N 440 290 440 310 {lab=IT[3]}
+C {lab_pin.sym} 440 310 0 0 {name=l45 sig_type=std_logic lab=IT[3]}
+N 440 260 480 260 {lab=VSS}
+C {lab_pin.sym} 480 260 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {4 units} 450 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 260 0 0 {name=MP4 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8}
+N 760 230 760 210 {lab=drain_p}
+C {lab_pin.sym} 760 210 0 0 {name=l47 sig_type=std_logic lab=drain_p}
+N 720 260 700 260 {lab=INP}
+C {lab_pin.sym} 700 260 0 0 {name=l48 sig_type=std_logic lab=INP}
+N 760 290 760 310 {lab=IT[4]}
+C {lab_pin.sym} 760 310 0 0 {name=l49 sig_type=std_logic lab=IT[4]}
+N 760 260 800 260 {lab=VSS}
+C {lab_pin.sym} 800 260 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {8 units} 770 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 260 0 0 {name=MN4 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8}
+N 1080 230 1080 210 {lab=drain_n}
+C {lab_pin.sym} 1080 210 0 0 {name=l51 sig_type=std_logic lab=drain_n}
+N 1040 260 1020 260 {lab=INN}
+C {lab_pin.sym} 1020 260 0 0 {name=l52 sig_type=std_logic lab=INN}
+N 1080 290 1080 310 {lab=IT[4]}
+C {lab_pin.sym} 1080 310 0 0 {name=l53 sig_type=std_logic lab=IT[4]}
+N 1080 260 1120 260 {lab=VSS}
+C {lab_pin.sym} 1120 260 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {8 units} 1090 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 260 0 0 {name=MP5 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16}
+N 1400 230 1400 210 {lab=drain_p}
+C {lab_pin.sym} 1400 210 0 0 {name=l55 sig_type=std_logic lab=drain_p}
+N 1360 260 1340 260 {lab=INP}
+C {lab_pin.sym} 1340 260 0 0 {name=l56 sig_type=std_logic lab=INP}
+N 1400 290 1400 310 {lab=IT[5]}
+C {lab_pin.sym} 1400 310 0 0 {name=l57 sig_type=std_logic lab=IT[5]}
+N 1400 260 1440 260 {lab=VSS}
+C {lab_pin.sym} 1440 260 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {16 units} 1410 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MN5 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16}
+N 1720 230 1720 210 {lab=drain_n}
+C {lab_pin.sym} 1720 210 0 0 {name=l59 sig_type=std_logic lab=drain_n}
+N 1680 260 1660 260 {lab=INN}
+C {lab_pin.sym} 1660 260 0 0 {name=l60 sig_type=std_logic lab=INN}
+N 1720 290 1720 310 {lab=IT[5]}
+C {lab_pin.sym} 1720 310 0 0 {name=l61 sig_type=std_logic lab=IT[5]}
+N 1720 260 1760 260 {lab=VSS}
+C {lab_pin.sym} 1760 260 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {16 units} 1730 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 520 0 0 {name=MP6 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32}
+N 120 490 120 470 {lab=drain_p}
+C {lab_pin.sym} 120 470 0 0 {name=l63 sig_type=std_logic lab=drain_p}
+N 80 520 60 520 {lab=INP}
+C {lab_pin.sym} 60 520 0 0 {name=l64 sig_type=std_logic lab=INP}
+N 120 550 120 570 {lab=IT[6]}
+C {lab_pin.sym} 120 570 0 0 {name=l65 sig_type=std_logic lab=IT[6]}
+N 120 520 160 520 {lab=VSS}
+C {lab_pin.sym} 160 520 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {32 units} 130 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 520 0 0 {name=MN6 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32}
+N 440 490 440 470 {lab=drain_n}
+C {lab_pin.sym} 440 470 0 0 {name=l67 sig_type=std_logic lab=drain_n}
+N 400 520 380 520 {lab=INN}
+C {lab_pin.sym} 380 520 0 0 {name=l68 sig_type=std_logic lab=INN}
+N 440 550 440 570 {lab=IT[6]}
+C {lab_pin.sym} 440 570 0 0 {name=l69 sig_type=std_logic lab=IT[6]}
+N 440 520 480 520 {lab=VSS}
+C {lab_pin.sym} 480 520 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {32 units} 450 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 520 0 0 {name=MP7 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64}
+N 760 490 760 470 {lab=drain_p}
+C {lab_pin.sym} 760 470 0 0 {name=l71 sig_type=std_logic lab=drain_p}
+N 720 520 700 520 {lab=INP}
+C {lab_pin.sym} 700 520 0 0 {name=l72 sig_type=std_logic lab=INP}
+N 760 550 760 570 {lab=IT[7]}
+C {lab_pin.sym} 760 570 0 0 {name=l73 sig_type=std_logic lab=IT[7]}
+N 760 520 800 520 {lab=VSS}
+C {lab_pin.sym} 800 520 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {64 units} 770 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 520 0 0 {name=MN7 model=nfet_01v8_lvt spiceprefix=X W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64}
+N 1080 490 1080 470 {lab=drain_n}
+C {lab_pin.sym} 1080 470 0 0 {name=l75 sig_type=std_logic lab=drain_n}
+N 1040 520 1020 520 {lab=INN}
+C {lab_pin.sym} 1020 520 0 0 {name=l76 sig_type=std_logic lab=INN}
+N 1080 550 1080 570 {lab=IT[7]}
+C {lab_pin.sym} 1080 570 0 0 {name=l77 sig_type=std_logic lab=IT[7]}
+N 1080 520 1120 520 {lab=VSS}
+C {lab_pin.sym} 1120 520 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {64 units} 1090 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=ML1 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2}
+N 1400 550 1400 570 {lab=drain_p}
+C {lab_pin.sym} 1400 570 0 0 {name=l79 sig_type=std_logic lab=drain_p}
+N 1360 520 1340 520 {lab=drain_p}
+C {lab_pin.sym} 1340 520 0 0 {name=l80 sig_type=std_logic lab=drain_p}
+N 1400 490 1400 470 {lab=VDD}
+C {lab_pin.sym} 1400 470 0 0 {name=l81 sig_type=std_logic lab=VDD}
+N 1400 520 1440 520 {lab=VDD}
+C {lab_pin.sym} 1440 520 0 0 {name=l82 sig_type=std_logic lab=VDD}
+T {diode load, short for speed} 1410 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=ML2 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2}
+N 1720 550 1720 570 {lab=drain_n}
+C {lab_pin.sym} 1720 570 0 0 {name=l83 sig_type=std_logic lab=drain_n}
+N 1680 520 1660 520 {lab=drain_n}
+C {lab_pin.sym} 1660 520 0 0 {name=l84 sig_type=std_logic lab=drain_n}
+N 1720 490 1720 470 {lab=VDD}
+C {lab_pin.sym} 1720 470 0 0 {name=l85 sig_type=std_logic lab=VDD}
+N 1720 520 1760 520 {lab=VDD}
+C {lab_pin.sym} 1760 520 0 0 {name=l86 sig_type=std_logic lab=VDD}
+T {diode load, short for speed} 1730 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 780 0 0 {name=MS1 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2}
+N 120 810 120 830 {lab=OP}
+C {lab_pin.sym} 120 830 0 0 {name=l87 sig_type=std_logic lab=OP}
+N 80 780 60 780 {lab=drain_p}
+C {lab_pin.sym} 60 780 0 0 {name=l88 sig_type=std_logic lab=drain_p}
+N 120 750 120 730 {lab=VDD}
+C {lab_pin.sym} 120 730 0 0 {name=l89 sig_type=std_logic lab=VDD}
+N 120 780 160 780 {lab=VDD}
+C {lab_pin.sym} 160 780 0 0 {name=l90 sig_type=std_logic lab=VDD}
+T {OP source, two load units} 130 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=MS2 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2}
+N 440 810 440 830 {lab=ON}
+C {lab_pin.sym} 440 830 0 0 {name=l91 sig_type=std_logic lab=ON}
+N 400 780 380 780 {lab=drain_n}
+C {lab_pin.sym} 380 780 0 0 {name=l92 sig_type=std_logic lab=drain_n}
+N 440 750 440 730 {lab=VDD}
+C {lab_pin.sym} 440 730 0 0 {name=l93 sig_type=std_logic lab=VDD}
+N 440 780 480 780 {lab=VDD}
+C {lab_pin.sym} 480 780 0 0 {name=l94 sig_type=std_logic lab=VDD}
+T {ON source, two load units} 450 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 780 0 0 {name=MS3 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+N 760 810 760 830 {lab=bias_p}
+C {lab_pin.sym} 760 830 0 0 {name=l95 sig_type=std_logic lab=bias_p}
+N 720 780 700 780 {lab=drain_p}
+C {lab_pin.sym} 700 780 0 0 {name=l96 sig_type=std_logic lab=drain_p}
+N 760 750 760 730 {lab=VDD}
+C {lab_pin.sym} 760 730 0 0 {name=l97 sig_type=std_logic lab=VDD}
+N 760 780 800 780 {lab=VDD}
+C {lab_pin.sym} 800 780 0 0 {name=l98 sig_type=std_logic lab=VDD}
+T {one load unit, half current} 770 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 780 0 0 {name=MS4 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+N 1080 810 1080 830 {lab=bias_n}
+C {lab_pin.sym} 1080 830 0 0 {name=l99 sig_type=std_logic lab=bias_n}
+N 1040 780 1020 780 {lab=drain_n}
+C {lab_pin.sym} 1020 780 0 0 {name=l100 sig_type=std_logic lab=drain_n}
+N 1080 750 1080 730 {lab=VDD}
+C {lab_pin.sym} 1080 730 0 0 {name=l101 sig_type=std_logic lab=VDD}
+N 1080 780 1120 780 {lab=VDD}
+C {lab_pin.sym} 1120 780 0 0 {name=l102 sig_type=std_logic lab=VDD}
+T {one load unit, half current} 1090 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 780 0 0 {name=RB1 model=res_high_po spiceprefix=X W=0.35 L=8 mult=1}
+N 1380 750 1380 730 {lab=bias_p}
+C {lab_pin.sym} 1380 730 0 0 {name=l103 sig_type=std_logic lab=bias_p}
+N 1380 810 1380 830 {lab=gate_p}
+C {lab_pin.sym} 1380 830 0 0 {name=l104 sig_type=std_logic lab=gate_p}
+N 1360 780 1340 780 {lab=VSS}
+C {lab_pin.sym} 1340 780 0 0 {name=l105 sig_type=std_logic lab=VSS}
+T {cascode margin, about 0.15 V} 1410 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MC1 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+N 1720 750 1720 730 {lab=gate_p}
+C {lab_pin.sym} 1720 730 0 0 {name=l106 sig_type=std_logic lab=gate_p}
+N 1680 780 1660 780 {lab=bias_p}
+C {lab_pin.sym} 1660 780 0 0 {name=l107 sig_type=std_logic lab=bias_p}
+N 1720 810 1720 830 {lab=mid_p}
+C {lab_pin.sym} 1720 830 0 0 {name=l108 sig_type=std_logic lab=mid_p}
+N 1720 780 1760 780 {lab=VSS}
+C {lab_pin.sym} 1760 780 0 0 {name=l109 sig_type=std_logic lab=VSS}
+T {one unit, half current} 1730 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1040 0 0 {name=MM1 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+N 120 1010 120 990 {lab=mid_p}
+C {lab_pin.sym} 120 990 0 0 {name=l110 sig_type=std_logic lab=mid_p}
+N 80 1040 60 1040 {lab=gate_p}
+C {lab_pin.sym} 60 1040 0 0 {name=l111 sig_type=std_logic lab=gate_p}
+N 120 1070 120 1090 {lab=VSS}
+C {lab_pin.sym} 120 1090 0 0 {name=l112 sig_type=std_logic lab=VSS}
+N 120 1040 160 1040 {lab=VSS}
+C {lab_pin.sym} 160 1040 0 0 {name=l113 sig_type=std_logic lab=VSS}
+T {one unit, half current} 130 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1040 0 0 {name=MC2 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
+N 440 1010 440 990 {lab=ON}
+C {lab_pin.sym} 440 990 0 0 {name=l114 sig_type=std_logic lab=ON}
+N 400 1040 380 1040 {lab=bias_p}
+C {lab_pin.sym} 380 1040 0 0 {name=l115 sig_type=std_logic lab=bias_p}
+N 440 1070 440 1090 {lab=sink_on}
+C {lab_pin.sym} 440 1090 0 0 {name=l116 sig_type=std_logic lab=sink_on}
+N 440 1040 480 1040 {lab=VSS}
+C {lab_pin.sym} 480 1040 0 0 {name=l117 sig_type=std_logic lab=VSS}
+T {two units, ON sink cascode} 450 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1040 0 0 {name=MM2 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
+N 760 1010 760 990 {lab=sink_on}
+C {lab_pin.sym} 760 990 0 0 {name=l118 sig_type=std_logic lab=sink_on}
+N 720 1040 700 1040 {lab=gate_p}
+C {lab_pin.sym} 700 1040 0 0 {name=l119 sig_type=std_logic lab=gate_p}
+N 760 1070 760 1090 {lab=VSS}
+C {lab_pin.sym} 760 1090 0 0 {name=l120 sig_type=std_logic lab=VSS}
+N 760 1040 800 1040 {lab=VSS}
+C {lab_pin.sym} 800 1040 0 0 {name=l121 sig_type=std_logic lab=VSS}
+T {two units, ON sink} 770 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 1040 0 0 {name=RB2 model=res_high_po spiceprefix=X W=0.35 L=8 mult=1}
+N 1060 1010 1060 990 {lab=bias_n}
+C {lab_pin.sym} 1060 990 0 0 {name=l122 sig_type=std_logic lab=bias_n}
+N 1060 1070 1060 1090 {lab=gate_n}
+C {lab_pin.sym} 1060 1090 0 0 {name=l123 sig_type=std_logic lab=gate_n}
+N 1040 1040 1020 1040 {lab=VSS}
+C {lab_pin.sym} 1020 1040 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {cascode margin, about 0.15 V} 1090 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1040 0 0 {name=MC3 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+N 1400 1010 1400 990 {lab=gate_n}
+C {lab_pin.sym} 1400 990 0 0 {name=l125 sig_type=std_logic lab=gate_n}
+N 1360 1040 1340 1040 {lab=bias_n}
+C {lab_pin.sym} 1340 1040 0 0 {name=l126 sig_type=std_logic lab=bias_n}
+N 1400 1070 1400 1090 {lab=mid_n}
+C {lab_pin.sym} 1400 1090 0 0 {name=l127 sig_type=std_logic lab=mid_n}
+N 1400 1040 1440 1040 {lab=VSS}
+C {lab_pin.sym} 1440 1040 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {one unit, half current} 1410 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MM3 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+N 1720 1010 1720 990 {lab=mid_n}
+C {lab_pin.sym} 1720 990 0 0 {name=l129 sig_type=std_logic lab=mid_n}
+N 1680 1040 1660 1040 {lab=gate_n}
+C {lab_pin.sym} 1660 1040 0 0 {name=l130 sig_type=std_logic lab=gate_n}
+N 1720 1070 1720 1090 {lab=VSS}
+C {lab_pin.sym} 1720 1090 0 0 {name=l131 sig_type=std_logic lab=VSS}
+N 1720 1040 1760 1040 {lab=VSS}
+C {lab_pin.sym} 1760 1040 0 0 {name=l132 sig_type=std_logic lab=VSS}
+T {one unit, half current} 1730 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1300 0 0 {name=MC4 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
+N 120 1270 120 1250 {lab=OP}
+C {lab_pin.sym} 120 1250 0 0 {name=l133 sig_type=std_logic lab=OP}
+N 80 1300 60 1300 {lab=bias_n}
+C {lab_pin.sym} 60 1300 0 0 {name=l134 sig_type=std_logic lab=bias_n}
+N 120 1330 120 1350 {lab=sink_op}
+C {lab_pin.sym} 120 1350 0 0 {name=l135 sig_type=std_logic lab=sink_op}
+N 120 1300 160 1300 {lab=VSS}
+C {lab_pin.sym} 160 1300 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {two units, OP sink cascode} 130 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1300 0 0 {name=MM4 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
+N 440 1270 440 1250 {lab=sink_op}
+C {lab_pin.sym} 440 1250 0 0 {name=l137 sig_type=std_logic lab=sink_op}
+N 400 1300 380 1300 {lab=gate_n}
+C {lab_pin.sym} 380 1300 0 0 {name=l138 sig_type=std_logic lab=gate_n}
+N 440 1330 440 1350 {lab=VSS}
+C {lab_pin.sym} 440 1350 0 0 {name=l139 sig_type=std_logic lab=VSS}
+N 440 1300 480 1300 {lab=VSS}
+C {lab_pin.sym} 480 1300 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {two units, OP sink} 450 1340 0 0 0.15 0.15 {}

@@ -1,0 +1,89 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# netlist.tcl : xschem netlist of one cell, checked against its source
+# ---------------------------------------------------------------------------
+#
+# tclsh cells/netlist.tcl CELL OUTDIR   (from the project root)
+
+lassign $argv cell outdir
+set root [pwd]
+set work $root/build/xschem
+file mkdir $work/home/.xschem $outdir
+
+# xschem reads its own HOME, so give it a private one
+set fh [open $work/xschemrc w]
+puts $fh "source \$env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc"
+puts $fh "set top_is_subckt 1"
+puts $fh "set netlist_dir $work"
+puts $fh "append XSCHEM_LIBRARY_PATH :$root/cells"
+close $fh
+
+set ::env(HOME) $work/home
+file delete -force $work/$cell.spice
+if {[catch {exec xschem -n -s -q -x --rcfile $work/xschemrc --tcl {set undo_type memory} \
+            -o $work -N $cell.spice $root/cells/$cell.sch 2>@1} message]} {
+    puts stderr "netlist.tcl: xschem failed on $cell: $message"
+    exit 1
+}
+if {![file exists $work/$cell.spice]} {
+    puts stderr "netlist.tcl: xschem wrote no netlist for $cell"
+    exit 1
+}
+
+# device lines of each subckt, continuations joined
+proc subckts {path} {
+    set fh [open $path]
+    set text [regsub -all {'[^']*'} [regsub -all {\n\+} [read $fh] " "] expr]
+    close $fh
+    set result [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt { set name [lindex $words 1]; dict set result $name [list [lrange $words 2 end] {}] }
+            .ends   { set name "" }
+            x*      {
+                if {$name eq ""} { continue }
+                set nodes {}
+                set params {}
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} {
+                        lassign [split $word =] key value
+                        set key [string tolower $key]
+                        if {$key in {w l nf ad as pd ps}} { lappend params $key=$value }
+                    } else {
+                        lappend nodes $word
+                    }
+                }
+                set model [lindex $nodes end]
+                set nodes [lrange $nodes 0 end-1]
+                if {[string match *res_* $model]} {
+                    set nodes [list {*}[lsort [lrange $nodes 0 1]] [lindex $nodes 2]]
+                }
+                set device [list [string toupper [lindex $words 0]] $nodes $model [lsort $params]]
+                dict set result $name [list [lindex [dict get $result $name] 0] [linsert [lindex [dict get $result $name] 1] end $device]]
+            }
+        }
+    }
+    return $result
+}
+
+# every subckt of the netlist against its source
+set netlist [subckts $work/$cell.spice]
+set failed 0
+dict for {name body} $netlist {
+    set source $root/cells/src/$name.cir
+    if {![file exists $source]} { continue }
+    set expected [dict get [subckts $source] $name]
+    if {[lindex $body 0] ne [lindex $expected 0]} {
+        puts stderr "netlist.tcl: $name ports differ from its source"
+        set failed 1
+    }
+    if {[lsort [lindex $body 1]] ne [lsort [lindex $expected 1]]} {
+        puts stderr "netlist.tcl: $name devices differ from its source (run make schematics)"
+        set failed 1
+    }
+}
+if {$failed} { exit 1 }
+file copy -force $work/$cell.spice $outdir/$cell.spice
+puts "netlist $cell: [dict size $netlist] subckts"

@@ -1,0 +1,72 @@
+* ------------------------------------------------------------
+* aq_bias.cir : constant-gm reference with start-up, VBN and VCM
+* ------------------------------------------------------------
+.subckt aq_bias VDD VSS EN IREF VBN VCM
+
+* ------------------------------------------------------------
+* enable inverter
+* ------------------------------------------------------------
+* logic size
+XMEN1 en_n EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* logic size
+XMEN2 en_n EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------
+* constant-gm core, K = 4
+* ------------------------------------------------------------
+* 16 OTA units at the OTA density, 0.5 uA each
+XM1 gate_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
+* 64 units, K = 4
+XM2 gate_p gate_n source_r VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64
+* about 13 kOhm, sets 8 uA at tt
+XR1 source_r VSS VSS sky130_fd_pr__res_high_po W=1.41 L=51
+* 4 units of 2 uA, lvt for headroom at 1.62 V
+XM3 gate_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+* 4 units, 8 uA
+XM4 gate_n gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+
+* ------------------------------------------------------------
+* start-up
+* ------------------------------------------------------------
+* The weak pull-up holds kick high while the core carries no current. Once
+* gate_n rises, XMS2 pulls kick low and XMS3 turns off.
+* weak pull-up, long channel
+XMS1 kick en_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* strong against XMS1 at 8 uA
+XMS2 kick gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* injects from gate_p into gate_n
+XMS3 gate_p kick gate_n VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds kick low while disabled
+XMS4 kick en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------
+* power-down clamps
+* ------------------------------------------------------------
+* minimum size
+XMD1 gate_n en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size
+XMD2 gate_p EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size
+XMD3 VBN en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size
+XMD4 VCM en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------
+* outputs
+* ------------------------------------------------------------
+* 8 uA into the DAC diode
+XM5 IREF gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+* 10 uA for VBN
+XM6 VBN gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
+* VBN reference device, 10 uA
+XM7 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 uA for VCM
+XM8 VCM gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+* Vth share of VCM
+XM9 vcm_diode vcm_diode VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sets VCM near 1.0 V at tt
+XR2 VCM vcm_diode VSS sky130_fd_pr__res_high_po W=0.35 L=44
+* VCM filter, 1.8 pF, settles within 2 us at 4 uA
+XC1 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+.ends

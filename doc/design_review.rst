@@ -1,0 +1,108 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : known faults of the plan and their cover
+.. ---------------------------------------------------------------------------
+
+==============================
+arago-quad design review table
+==============================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit work, and a second reading of the
+plan added three cases. Each finding is listed below with its failing case, its
+severity, the fix or the reason for none, and the test or run of this project
+that covers it. Figures quoted here were worked by hand in the review unless a
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With the amplitude set by OTA compression against a linear loss at n2,
+       the settled gm is C1 Gd / (C1 - C2) whatever the tail current, so the
+       code stops tuning (codes 26 to 127 all near 7.5 MHz at e = 5%).
+     - critical
+     - The OTA input pair is cut into binary slices, each tailed by its own DAC
+       line, so every slice runs at one current density and gm follows the
+       tail current. A soft clamp at n2, referenced to VCM, sets the amplitude.
+     - law bench (f against measured tail current at codes 0, 42, 127, with
+       the fitted exponent); range, step and trim rows
+   * - R2
+     - A fourth-root law with a 16-LSB base spans 1.729 against the 1.731
+       needed at the signed corners and 1.97 at the crossings.
+     - high
+     - Constant current density gives f ~ I^0.5. The base is 32 LSB, so the
+       first step is 1.55% and the span 2.23.
+     - range_low, range_high, step and dac_base rows; the crossings run is not
+       built yet and stands in the pending list
+   * - R3
+     - A low adder gain from n2 and the loop poles eat the capacitor excess, so
+       a sample with too little excess dies at code 0.
+     - high
+     - C1 exceeds C2 by the excess chosen in aq_rc, sized for code 0 with the
+       adder gain and the loop poles counted.
+     - startup row (20 mismatch samples), range bench at code 0, function row
+   * - R4
+     - n2 swings below the input floor of the adder at ss_cold when VCM is
+       0.9 V.
+     - high
+     - VCM about 1.0 V from aq_bias, the clamp holding n2 near its budget.
+     - function and amplitude rows at ss_cold
+   * - R5
+     - A follower resting near 0.35 V leaves the mixer switches off, so a bench
+       would judge a load that is not the product's.
+     - high
+     - Every oscillator bench loads IOUT and QOUT with the mixer input (1 pF
+       MIM in series into two nfet_01v8 gates W 20 um L 0.15 um biased at
+       1.2 V through 50 kOhm, plus 50 fF).
+     - osc, law, range, step, startup and trim benches
+   * - R6
+     - With compression setting the amplitude, THD at I reaches 5.7 to 9.6%.
+     - high
+     - As R1: the clamp limits the amplitude and the OTA stays near linear.
+     - thd row
+   * - R7
+     - Nine fresh ngspice starts per trim over 23 runs take most of CI.
+     - medium
+     - One ngspice session per trim (alterparam and reset keep the sample's
+       mismatch). No planted fault sits on a sampled row.
+     - CI log (wall time printed at the end of every run)
+   * - R8
+     - res_high_po's tc1 makes f drift by about 3.6% at -40 C after a 27 C
+       trim.
+     - low
+     - None now. The drift row is a stretch row and its bench is not built
+       yet.
+     - drift (pending)
+   * - C1
+     - A mismatch sample that only rings down from the n1 preset reads a short
+       t90 and a good phase, because the bench takes the tail of the ring-down
+       as the final amplitude.
+     - high
+     - The startup bench and the trim fail a run unless both outputs end at
+       150 mV or more with an envelope that changes by at most 2% over the
+       final window. The trim reports no phase error for such a run.
+     - startup bench (post script), trim bench, the settled() cases of the
+       measurement tests
+   * - C2
+     - The drawn core is checked only leaf by leaf, so swapped straps between
+       aq_ddta and aq_rc would pass every row.
+     - high
+     - Not built yet. When the core is drawn, aq_core gets its own layout key
+       and analog configuration with DRC, LVS and the trim and phase rows on
+       its extracted netlist.
+     - pending list (drawn aq_ddta, aq_rc and aq_core)
+   * - C3
+     - A clamp at +-250 mV on n2 gives 138 mV at IOUT at ff_hot and 142 mV at
+       QOUT at ss_cold after buffers of gain 0.9.
+     - high
+     - The clamp of aq_ddta is budgeted at about +-325 mV about VCM and the
+       headroom of the adder and OTA was sized for that swing at ss_cold.
+     - amplitude and function rows at all three corners
