@@ -48,18 +48,15 @@ def envelope_min(t, wave, start, stop):
 def osc():
     t, i, q = waves("osc.raw")
     start, stop = 14e-6, 24e-6
-    report({
+    figures = {
         "f_mhz": signal.frequency(t, i, start, stop) / 1e6,
         "phase_deg": signal.phase_lead_deg(t, i, q, start, stop),
         "amp_i_mv": signal.amplitude(t, i, start, stop) * 1e3,
         "amp_q_mv": signal.amplitude(t, q, start, stop) * 1e3,
         "amp_min_mv": min(envelope_min(t, i, start, stop), envelope_min(t, q, start, stop)) * 1e3,
-    })
+    }
 
-
-def law():
-    start, stop = 10e-6, 20e-6
-    figures = {}
+    # frequency against the measured tail current
     points = []
     for code in (0, 42, 127):
         plot = load(f"law{code}.raw")
@@ -71,7 +68,7 @@ def law():
         figures[f"itail_code{code}_ua"] = tail * 1e6
         points.append((tail, f))
     (tail0, f0), _, (tail127, f127) = points
-    figures["exponent"] = math.log(f127 / f0) / math.log(tail127 / tail0)
+    figures["law_exponent"] = math.log(f127 / f0) / math.log(tail127 / tail0)
     report(figures)
 
 
@@ -106,7 +103,7 @@ def startup():
     report({"t90_us": t90 * 1e6})
 
 
-BENCHES = {"osc": osc, "law": law, "range": range_, "step": step, "startup": startup}
+BENCHES = {"osc": osc, "range": range_, "step": step, "startup": startup}
 
 
 def main():
