@@ -124,24 +124,30 @@ def run_code(session, code, stop):
 
 # ---- search ---------------------------------------------------------------
 
-def search(session):
-    """Bisect on the bits from the MSB, then take the nearer neighbour."""
+def search(frequency):
+    """Bisect on the bits from the MSB, then take the nearer neighbour.
+    frequency(code) runs the oscillator at a code and returns Hz."""
     measured = {}
 
-    def frequency(code):
+    def measure(code):
         if code not in measured:
-            t, i, _, _ = run_code(session, code, SEARCH_STOP_S)
-            measured[code] = signal.frequency(t, i, *SEARCH_WINDOW_S)
-            print(f"trim: code {code:3d}  {measured[code] / 1e6:.4f} MHz", file=sys.stderr)
+            measured[code] = frequency(code)
         return measured[code]
 
     code = 0
     for bit in range(6, -1, -1):
         trial = code | (1 << bit)
-        if frequency(trial) <= TARGET_HZ:
+        if measure(trial) <= TARGET_HZ:
             code = trial
     candidates = [code] + ([code + 1] if code < 127 else [])
-    return min(candidates, key=lambda c: abs(frequency(c) - TARGET_HZ))
+    return min(candidates, key=lambda c: abs(measure(c) - TARGET_HZ))
+
+
+def oscillator_frequency(session, code):
+    t, i, _, _ = run_code(session, code, SEARCH_STOP_S)
+    f = signal.frequency(t, i, *SEARCH_WINDOW_S)
+    print(f"trim: code {code:3d}  {f / 1e6:.4f} MHz", file=sys.stderr)
+    return f
 
 
 def final(session, code):
@@ -202,7 +208,7 @@ def main(argv=None):
     deck = write_deck(workdir, header, netlists)
     session = Session(deck, workdir)
     try:
-        code = search(session)
+        code = search(lambda c: oscillator_frequency(session, c))
         figures = final(session, code)
     except (TrimError, rawfile.RawFileError, signal.MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)

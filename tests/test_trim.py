@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# test_trim.py : code search of the production trim
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from aq import trim
+
+
+def square_root_law(f_code0):
+    return lambda code: f_code0 * math.sqrt((32 + code) / 32)
+
+
+def nearest(law):
+    return min(range(128), key=lambda code: abs(law(code) - trim.TARGET_HZ))
+
+
+@pytest.mark.parametrize("f_code0", [4.0e6, 4.6e6, 5.25e6, 5.9e6, 6.6e6, 7.5e6])
+def test_search_finds_the_nearest_code(f_code0):
+    law = square_root_law(f_code0)
+    assert trim.search(law) == nearest(law)
+
+
+def test_first_code_is_64():
+    asked = []
+
+    def law(code):
+        asked.append(code)
+        return square_root_law(5.25e6)(code)
+
+    trim.search(law)
+    assert asked[0] == 64
+
+
+def test_out_of_range_ends_at_the_rails():
+    assert trim.search(square_root_law(2.0e6)) == 127
+    assert trim.search(square_root_law(9.0e6)) == 0
+
+
+def test_each_code_is_simulated_once():
+    asked = []
+
+    def law(code):
+        asked.append(code)
+        return square_root_law(5.25e6)(code)
+
+    trim.search(law)
+    assert len(asked) == len(set(asked))
+    assert len(asked) <= 8
