@@ -92,15 +92,17 @@ def step():
 
 
 def startup():
-    t, i, q = waves("startup.raw")
     final = (24e-6, 30e-6)
-    for name, wave in (("I", i), ("Q", q)):
-        if not signal.settled(t, wave, *final, MIN_AMPLITUDE_V, FLAT_PCT):
-            raise signal.MeasurementError(
-                f"{name} output is not a sustained oscillation of {MIN_AMPLITUDE_V * 1e3:.0f} mV "
-                "or more at the end of the run")
-    t90 = max(signal.t90(t, i, ENABLE_S, final), signal.t90(t, q, ENABLE_S, final))
-    report({"t90_us": t90 * 1e6})
+    worst = 0.0
+    for code in (64, 0):
+        t, i, q = waves(f"startup{code}.raw")
+        for name, wave in (("I", i), ("Q", q)):
+            if not signal.settled(t, wave, *final, MIN_AMPLITUDE_V, FLAT_PCT):
+                raise signal.MeasurementError(
+                    f"{name} output at code {code} is not a sustained oscillation of "
+                    f"{MIN_AMPLITUDE_V * 1e3:.0f} mV or more at the end of the run")
+            worst = max(worst, signal.t90(t, wave, ENABLE_S, final))
+    report({"t90_us": worst * 1e6})
 
 
 BENCHES = {"osc": osc, "range": range_, "step": step, "startup": startup}

@@ -1,4 +1,4 @@
-startup bench: enable edge to settled amplitude at code 64
+startup bench: enable edge to settled amplitude at codes 64 and 0
 * ---------------------------------------------------------------------------
 * startup.sp : start-up envelope after enable
 * ---------------------------------------------------------------------------
@@ -13,7 +13,13 @@ startup bench: enable edge to settled amplitude at code 64
 set num_threads=1
 save v(iout) v(qout)
 tran 1n 30u 0 2n
-write startup.raw v(iout) v(qout)
+write startup64.raw v(iout) v(qout)
+
+* code 0 has the least gm and the least start margin
+alterparam code=0
+reset
+tran 1n 30u 0 2n
+write startup0.raw v(iout) v(qout)
 .endc
 
 .end

@@ -61,3 +61,9 @@ corner named, on the schematic.
        by compression and losses rather than by the clamp
      - open: the function, amplitude and range rows stand in the pending list
        with their figures
+   * - Code switched in a running oscillator did not take effect
+     - in a hand test, a source changed with alter while a transient was
+       stopped kept its old value after resume in ngspice 45
+     - the trim restarts the transient at each code with alterparam and
+       reset in one ngspice session, so each sample keeps its mismatch draw
+       (about 20 s of simulation for each code at tt)
