@@ -4,6 +4,9 @@ arago-quad noise bench
 * ------------------------------------------------------------
 * The DDTA runs open loop with Y1 driven through the AC source from a buffered copy of
 * VCM, Y3 held on that copy, and ON and OP ending in noiseless 10 kOhm loads to it.
+* ON is read against the copy, so the figure is the DDTA's own noise. Read against
+* ground it also holds the VCM noise of aq_bias, about 30 nV/rtHz at 1 MHz, which
+* the oscillator sees at Y2 and Y4 and which is listed in the design review.
 
 * supply and enable
 VDD   VDD   0     {vdd}
@@ -30,7 +33,7 @@ ROP   OP    VCMC  10k  noisy=0
 
 .control
 set num_threads=1
-noise v(ON) VIN lin 1 1meg 1meg
+noise v(ON,VCMC) VIN lin 1 1meg 1meg
 setplot noise1
 let vn_1mhz_nv = inoise_spectrum * 1e9
 print vn_1mhz_nv

@@ -144,161 +144,3 @@ C {lab_pin.sym} 1080 470 0 0 {name=l69 sig_type=std_logic lab=preset}
 N 1080 520 1120 520 {lab=VDD}
 C {lab_pin.sym} 1120 520 0 0 {name=l70 sig_type=std_logic lab=VDD}
 T {preset switch} 1090 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 520 0 0 {name=MB1 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
-N 1400 490 1400 470 {lab=bias_p}
-C {lab_pin.sym} 1400 470 0 0 {name=l71 sig_type=std_logic lab=bias_p}
-N 1360 520 1340 520 {lab=vbn_on}
-C {lab_pin.sym} 1340 520 0 0 {name=l72 sig_type=std_logic lab=vbn_on}
-N 1400 550 1400 570 {lab=VSS}
-C {lab_pin.sym} 1400 570 0 0 {name=l73 sig_type=std_logic lab=VSS}
-N 1400 520 1440 520 {lab=VSS}
-C {lab_pin.sym} 1440 520 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {10 uA reference sink} 1410 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 520 0 0 {name=MB2 model=pfet_01v8 spiceprefix=X W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
-N 1720 550 1720 570 {lab=bias_p}
-C {lab_pin.sym} 1720 570 0 0 {name=l75 sig_type=std_logic lab=bias_p}
-N 1680 520 1660 520 {lab=bias_p}
-C {lab_pin.sym} 1660 520 0 0 {name=l76 sig_type=std_logic lab=bias_p}
-N 1720 490 1720 470 {lab=VDD}
-C {lab_pin.sym} 1720 470 0 0 {name=l77 sig_type=std_logic lab=VDD}
-N 1720 520 1760 520 {lab=VDD}
-C {lab_pin.sym} 1760 520 0 0 {name=l78 sig_type=std_logic lab=VDD}
-T {PMOS bias diode} 1730 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 780 0 0 {name=MF1 model=nfet_01v8_lvt spiceprefix=X W=64 L=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 mult=1}
-N 120 750 120 730 {lab=VDD}
-C {lab_pin.sym} 120 730 0 0 {name=l79 sig_type=std_logic lab=VDD}
-N 80 780 60 780 {lab=Y4}
-C {lab_pin.sym} 60 780 0 0 {name=l80 sig_type=std_logic lab=Y4}
-N 120 810 120 830 {lab=follow}
-C {lab_pin.sym} 120 830 0 0 {name=l81 sig_type=std_logic lab=follow}
-N 120 780 160 780 {lab=VSS}
-C {lab_pin.sym} 160 780 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {VCM follower, clamp density} 130 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 420 780 0 0 {name=RF model=res_high_po spiceprefix=X W=0.35 L=12 mult=1}
-N 420 750 420 730 {lab=follow}
-C {lab_pin.sym} 420 730 0 0 {name=l83 sig_type=std_logic lab=follow}
-N 420 810 420 830 {lab=shift}
-C {lab_pin.sym} 420 830 0 0 {name=l84 sig_type=std_logic lab=shift}
-N 400 780 380 780 {lab=VSS}
-C {lab_pin.sym} 380 780 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {0.27 V below the follower} 450 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 780 0 0 {name=MF2 model=nfet_01v8 spiceprefix=X W=4.5 L=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=1}
-N 760 750 760 730 {lab=shift}
-C {lab_pin.sym} 760 730 0 0 {name=l86 sig_type=std_logic lab=shift}
-N 720 780 700 780 {lab=vbn_on}
-C {lab_pin.sym} 700 780 0 0 {name=l87 sig_type=std_logic lab=vbn_on}
-N 760 810 760 830 {lab=VSS}
-C {lab_pin.sym} 760 830 0 0 {name=l88 sig_type=std_logic lab=VSS}
-N 760 780 800 780 {lab=VSS}
-C {lab_pin.sym} 800 780 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {follower and replica current} 770 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 780 0 0 {name=MF3 model=pfet_01v8 spiceprefix=X W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
-N 1080 810 1080 830 {lab=level_low}
-C {lab_pin.sym} 1080 830 0 0 {name=l90 sig_type=std_logic lab=level_low}
-N 1040 780 1020 780 {lab=bias_p}
-C {lab_pin.sym} 1020 780 0 0 {name=l91 sig_type=std_logic lab=bias_p}
-N 1080 750 1080 730 {lab=VDD}
-C {lab_pin.sym} 1080 730 0 0 {name=l92 sig_type=std_logic lab=VDD}
-N 1080 780 1120 780 {lab=VDD}
-C {lab_pin.sym} 1120 780 0 0 {name=l93 sig_type=std_logic lab=VDD}
-T {quarter of the bias diode} 1090 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 780 0 0 {name=MD1 model=nfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
-N 1400 750 1400 730 {lab=level_low}
-C {lab_pin.sym} 1400 730 0 0 {name=l94 sig_type=std_logic lab=level_low}
-N 1360 780 1340 780 {lab=level_low}
-C {lab_pin.sym} 1340 780 0 0 {name=l95 sig_type=std_logic lab=level_low}
-N 1400 810 1400 830 {lab=stack}
-C {lab_pin.sym} 1400 830 0 0 {name=l96 sig_type=std_logic lab=stack}
-N 1400 780 1440 780 {lab=VSS}
-C {lab_pin.sym} 1440 780 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {replica of the lower clamp} 1410 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MD2 model=nfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
-N 1720 750 1720 730 {lab=stack}
-C {lab_pin.sym} 1720 730 0 0 {name=l98 sig_type=std_logic lab=stack}
-N 1680 780 1660 780 {lab=stack}
-C {lab_pin.sym} 1660 780 0 0 {name=l99 sig_type=std_logic lab=stack}
-N 1720 810 1720 830 {lab=shift}
-C {lab_pin.sym} 1720 830 0 0 {name=l100 sig_type=std_logic lab=shift}
-N 1720 780 1760 780 {lab=VSS}
-C {lab_pin.sym} 1760 780 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {replica of the follower} 1730 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1040 0 0 {name=MF4 model=pfet_01v8 spiceprefix=X W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1}
-N 120 1070 120 1090 {lab=vcm_up}
-C {lab_pin.sym} 120 1090 0 0 {name=l102 sig_type=std_logic lab=vcm_up}
-N 80 1040 60 1040 {lab=bias_p}
-C {lab_pin.sym} 60 1040 0 0 {name=l103 sig_type=std_logic lab=bias_p}
-N 120 1010 120 990 {lab=VDD}
-C {lab_pin.sym} 120 990 0 0 {name=l104 sig_type=std_logic lab=VDD}
-N 120 1040 160 1040 {lab=VDD}
-C {lab_pin.sym} 160 1040 0 0 {name=l105 sig_type=std_logic lab=VDD}
-T {1.5x the bias diode} 130 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1040 0 0 {name=MD3 model=nfet_01v8_lvt spiceprefix=X W=64 L=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 mult=1}
-N 440 1010 440 990 {lab=vcm_up}
-C {lab_pin.sym} 440 990 0 0 {name=l106 sig_type=std_logic lab=vcm_up}
-N 400 1040 380 1040 {lab=vcm_up}
-C {lab_pin.sym} 380 1040 0 0 {name=l107 sig_type=std_logic lab=vcm_up}
-N 440 1070 440 1090 {lab=up_step}
-C {lab_pin.sym} 440 1090 0 0 {name=l108 sig_type=std_logic lab=up_step}
-N 440 1040 480 1040 {lab=VSS}
-C {lab_pin.sym} 480 1040 0 0 {name=l109 sig_type=std_logic lab=VSS}
-T {replica of the follower} 450 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 740 1040 0 0 {name=RH model=res_high_po spiceprefix=X W=0.35 L=25 mult=1}
-N 740 1010 740 990 {lab=up_step}
-C {lab_pin.sym} 740 990 0 0 {name=l110 sig_type=std_logic lab=up_step}
-N 740 1070 740 1090 {lab=follow}
-C {lab_pin.sym} 740 1090 0 0 {name=l111 sig_type=std_logic lab=follow}
-N 720 1040 700 1040 {lab=VSS}
-C {lab_pin.sym} 700 1040 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {0.27 V above the follower} 770 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1040 0 0 {name=MD4 model=pfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
-N 1080 1070 1080 1090 {lab=vcm_up}
-C {lab_pin.sym} 1080 1090 0 0 {name=l113 sig_type=std_logic lab=vcm_up}
-N 1040 1040 1020 1040 {lab=level_high}
-C {lab_pin.sym} 1020 1040 0 0 {name=l114 sig_type=std_logic lab=level_high}
-N 1080 1010 1080 990 {lab=level_high}
-C {lab_pin.sym} 1080 990 0 0 {name=l115 sig_type=std_logic lab=level_high}
-N 1080 1040 1120 1040 {lab=vcm_up}
-C {lab_pin.sym} 1120 1040 0 0 {name=l116 sig_type=std_logic lab=vcm_up}
-T {replica of the upper clamp} 1090 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1040 0 0 {name=MF5 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
-N 1400 1010 1400 990 {lab=level_high}
-C {lab_pin.sym} 1400 990 0 0 {name=l117 sig_type=std_logic lab=level_high}
-N 1360 1040 1340 1040 {lab=vbn_on}
-C {lab_pin.sym} 1340 1040 0 0 {name=l118 sig_type=std_logic lab=vbn_on}
-N 1400 1070 1400 1090 {lab=VSS}
-C {lab_pin.sym} 1400 1090 0 0 {name=l119 sig_type=std_logic lab=VSS}
-N 1400 1040 1440 1040 {lab=VSS}
-C {lab_pin.sym} 1440 1040 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {half the VBN reference} 1410 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1040 0 0 {name=CK1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
-N 1700 1010 1700 990 {lab=level_low}
-C {lab_pin.sym} 1700 990 0 0 {name=l121 sig_type=std_logic lab=level_low}
-N 1700 1070 1700 1090 {lab=VSS}
-C {lab_pin.sym} 1700 1090 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {holds the gate against n2 coupling} 1730 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=CK2 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
-N 100 1270 100 1250 {lab=level_high}
-C {lab_pin.sym} 100 1250 0 0 {name=l123 sig_type=std_logic lab=level_high}
-N 100 1330 100 1350 {lab=VSS}
-C {lab_pin.sym} 100 1350 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {holds the gate against n2 coupling} 130 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1300 0 0 {name=MK1 model=nfet_01v8_lvt spiceprefix=X W=256 L=0.5 nf=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 mult=1}
-N 440 1270 440 1250 {lab=VDD}
-C {lab_pin.sym} 440 1250 0 0 {name=l125 sig_type=std_logic lab=VDD}
-N 400 1300 380 1300 {lab=level_low}
-C {lab_pin.sym} 380 1300 0 0 {name=l126 sig_type=std_logic lab=level_low}
-N 440 1330 440 1350 {lab=Y3}
-C {lab_pin.sym} 440 1350 0 0 {name=l127 sig_type=std_logic lab=Y3}
-N 440 1300 480 1300 {lab=VSS}
-C {lab_pin.sym} 480 1300 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {lower clamp, on below VCM - 0.27 V} 450 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1300 0 0 {name=MK2 model=pfet_01v8_lvt spiceprefix=X W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1}
-N 760 1330 760 1350 {lab=VSS}
-C {lab_pin.sym} 760 1350 0 0 {name=l129 sig_type=std_logic lab=VSS}
-N 720 1300 700 1300 {lab=level_high}
-C {lab_pin.sym} 700 1300 0 0 {name=l130 sig_type=std_logic lab=level_high}
-N 760 1270 760 1250 {lab=Y3}
-C {lab_pin.sym} 760 1250 0 0 {name=l131 sig_type=std_logic lab=Y3}
-N 760 1300 800 1300 {lab=Y3}
-C {lab_pin.sym} 800 1300 0 0 {name=l132 sig_type=std_logic lab=Y3}
-T {upper clamp, on above VCM + 0.27 V} 770 1340 0 0 0.15 0.15 {}

@@ -219,7 +219,7 @@ C {lab_pin.sym} 440 730 0 0 {name=l93 sig_type=std_logic lab=VDD}
 N 440 780 480 780 {lab=VDD}
 C {lab_pin.sym} 480 780 0 0 {name=l94 sig_type=std_logic lab=VDD}
 T {ON source, two load units} 450 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 780 0 0 {name=MS3 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 780 0 0 {name=MS3 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2}
 N 760 810 760 830 {lab=bias_p}
 C {lab_pin.sym} 760 830 0 0 {name=l95 sig_type=std_logic lab=bias_p}
 N 720 780 700 780 {lab=drain_p}
@@ -228,8 +228,8 @@ N 760 750 760 730 {lab=VDD}
 C {lab_pin.sym} 760 730 0 0 {name=l97 sig_type=std_logic lab=VDD}
 N 760 780 800 780 {lab=VDD}
 C {lab_pin.sym} 800 780 0 0 {name=l98 sig_type=std_logic lab=VDD}
-T {one load unit, half current} 770 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 780 0 0 {name=MS4 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+T {two load units, 1:1 mirror for low noise} 770 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 780 0 0 {name=MS4 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2}
 N 1080 810 1080 830 {lab=bias_n}
 C {lab_pin.sym} 1080 830 0 0 {name=l99 sig_type=std_logic lab=bias_n}
 N 1040 780 1020 780 {lab=drain_n}
@@ -238,16 +238,16 @@ N 1080 750 1080 730 {lab=VDD}
 C {lab_pin.sym} 1080 730 0 0 {name=l101 sig_type=std_logic lab=VDD}
 N 1080 780 1120 780 {lab=VDD}
 C {lab_pin.sym} 1120 780 0 0 {name=l102 sig_type=std_logic lab=VDD}
-T {one load unit, half current} 1090 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 780 0 0 {name=RB1 model=res_high_po spiceprefix=X W=0.35 L=8 mult=1}
+T {two load units, 1:1 mirror for low noise} 1090 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 780 0 0 {name=RB1 model=res_high_po spiceprefix=X W=0.35 L=2 mult=1}
 N 1380 750 1380 730 {lab=bias_p}
 C {lab_pin.sym} 1380 730 0 0 {name=l103 sig_type=std_logic lab=bias_p}
 N 1380 810 1380 830 {lab=gate_p}
 C {lab_pin.sym} 1380 830 0 0 {name=l104 sig_type=std_logic lab=gate_p}
 N 1360 780 1340 780 {lab=VSS}
 C {lab_pin.sym} 1340 780 0 0 {name=l105 sig_type=std_logic lab=VSS}
-T {cascode margin, about 0.15 V} 1410 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MC1 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+T {cascode margin, 0.05 to 0.2 V over the codes} 1410 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MC1 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
 N 1720 750 1720 730 {lab=gate_p}
 C {lab_pin.sym} 1720 730 0 0 {name=l106 sig_type=std_logic lab=gate_p}
 N 1680 780 1660 780 {lab=bias_p}
@@ -256,8 +256,8 @@ N 1720 810 1720 830 {lab=mid_p}
 C {lab_pin.sym} 1720 830 0 0 {name=l108 sig_type=std_logic lab=mid_p}
 N 1720 780 1760 780 {lab=VSS}
 C {lab_pin.sym} 1760 780 0 0 {name=l109 sig_type=std_logic lab=VSS}
-T {one unit, half current} 1730 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1040 0 0 {name=MM1 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+T {two units, 1:1 with the sink} 1730 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1040 0 0 {name=MM1 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
 N 120 1010 120 990 {lab=mid_p}
 C {lab_pin.sym} 120 990 0 0 {name=l110 sig_type=std_logic lab=mid_p}
 N 80 1040 60 1040 {lab=gate_p}
@@ -266,7 +266,7 @@ N 120 1070 120 1090 {lab=VSS}
 C {lab_pin.sym} 120 1090 0 0 {name=l112 sig_type=std_logic lab=VSS}
 N 120 1040 160 1040 {lab=VSS}
 C {lab_pin.sym} 160 1040 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {one unit, half current} 130 1080 0 0 0.15 0.15 {}
+T {two units, 1:1 with the sink} 130 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1040 0 0 {name=MC2 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
 N 440 1010 440 990 {lab=ON}
 C {lab_pin.sym} 440 990 0 0 {name=l114 sig_type=std_logic lab=ON}
@@ -287,15 +287,15 @@ C {lab_pin.sym} 760 1090 0 0 {name=l120 sig_type=std_logic lab=VSS}
 N 760 1040 800 1040 {lab=VSS}
 C {lab_pin.sym} 800 1040 0 0 {name=l121 sig_type=std_logic lab=VSS}
 T {two units, ON sink} 770 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 1040 0 0 {name=RB2 model=res_high_po spiceprefix=X W=0.35 L=8 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1060 1040 0 0 {name=RB2 model=res_high_po spiceprefix=X W=0.35 L=2 mult=1}
 N 1060 1010 1060 990 {lab=bias_n}
 C {lab_pin.sym} 1060 990 0 0 {name=l122 sig_type=std_logic lab=bias_n}
 N 1060 1070 1060 1090 {lab=gate_n}
 C {lab_pin.sym} 1060 1090 0 0 {name=l123 sig_type=std_logic lab=gate_n}
 N 1040 1040 1020 1040 {lab=VSS}
 C {lab_pin.sym} 1020 1040 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {cascode margin, about 0.15 V} 1090 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1040 0 0 {name=MC3 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+T {cascode margin, 0.05 to 0.2 V over the codes} 1090 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1040 0 0 {name=MC3 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
 N 1400 1010 1400 990 {lab=gate_n}
 C {lab_pin.sym} 1400 990 0 0 {name=l125 sig_type=std_logic lab=gate_n}
 N 1360 1040 1340 1040 {lab=bias_n}
@@ -304,8 +304,8 @@ N 1400 1070 1400 1090 {lab=mid_n}
 C {lab_pin.sym} 1400 1090 0 0 {name=l127 sig_type=std_logic lab=mid_n}
 N 1400 1040 1440 1040 {lab=VSS}
 C {lab_pin.sym} 1440 1040 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {one unit, half current} 1410 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MM3 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
+T {two units, 1:1 with the sink} 1410 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MM3 model=nfet_01v8_lvt spiceprefix=X W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
 N 1720 1010 1720 990 {lab=mid_n}
 C {lab_pin.sym} 1720 990 0 0 {name=l129 sig_type=std_logic lab=mid_n}
 N 1680 1040 1660 1040 {lab=gate_n}
@@ -314,7 +314,7 @@ N 1720 1070 1720 1090 {lab=VSS}
 C {lab_pin.sym} 1720 1090 0 0 {name=l131 sig_type=std_logic lab=VSS}
 N 1720 1040 1760 1040 {lab=VSS}
 C {lab_pin.sym} 1760 1040 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {one unit, half current} 1730 1080 0 0 0.15 0.15 {}
+T {two units, 1:1 with the sink} 1730 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1300 0 0 {name=MC4 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2}
 N 120 1270 120 1250 {lab=OP}
 C {lab_pin.sym} 120 1250 0 0 {name=l133 sig_type=std_logic lab=OP}
@@ -335,3 +335,221 @@ C {lab_pin.sym} 440 1350 0 0 {name=l139 sig_type=std_logic lab=VSS}
 N 440 1300 480 1300 {lab=VSS}
 C {lab_pin.sym} 480 1300 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {two units, OP sink} 450 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1300 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=14 L=14 MF=1}
+N 740 1270 740 1250 {lab=drain_n}
+C {lab_pin.sym} 740 1250 0 0 {name=l141 sig_type=std_logic lab=drain_n}
+N 740 1330 740 1350 {lab=INP}
+C {lab_pin.sym} 740 1350 0 0 {name=l142 sig_type=std_logic lab=INP}
+T {cancels the mirror lag, I/Q within 0.4 deg} 770 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1300 0 0 {name=MQ1 model=pfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+N 1080 1330 1080 1350 {lab=tail_copy}
+C {lab_pin.sym} 1080 1350 0 0 {name=l143 sig_type=std_logic lab=tail_copy}
+N 1040 1300 1020 1300 {lab=drain_p}
+C {lab_pin.sym} 1020 1300 0 0 {name=l144 sig_type=std_logic lab=drain_p}
+N 1080 1270 1080 1250 {lab=VDD}
+C {lab_pin.sym} 1080 1250 0 0 {name=l145 sig_type=std_logic lab=VDD}
+N 1080 1300 1120 1300 {lab=VDD}
+C {lab_pin.sym} 1120 1300 0 0 {name=l146 sig_type=std_logic lab=VDD}
+T {copy of the P load} 1090 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1300 0 0 {name=MQ2 model=pfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+N 1400 1330 1400 1350 {lab=tail_copy}
+C {lab_pin.sym} 1400 1350 0 0 {name=l147 sig_type=std_logic lab=tail_copy}
+N 1360 1300 1340 1300 {lab=drain_n}
+C {lab_pin.sym} 1340 1300 0 0 {name=l148 sig_type=std_logic lab=drain_n}
+N 1400 1270 1400 1250 {lab=VDD}
+C {lab_pin.sym} 1400 1250 0 0 {name=l149 sig_type=std_logic lab=VDD}
+N 1400 1300 1440 1300 {lab=VDD}
+C {lab_pin.sym} 1440 1300 0 0 {name=l150 sig_type=std_logic lab=VDD}
+T {copy of the N load} 1410 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=MQ3 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 1720 1270 1720 1250 {lab=tail_copy}
+C {lab_pin.sym} 1720 1250 0 0 {name=l151 sig_type=std_logic lab=tail_copy}
+N 1680 1300 1660 1300 {lab=tail_copy}
+C {lab_pin.sym} 1660 1300 0 0 {name=l152 sig_type=std_logic lab=tail_copy}
+N 1720 1330 1720 1350 {lab=VSS}
+C {lab_pin.sym} 1720 1350 0 0 {name=l153 sig_type=std_logic lab=VSS}
+N 1720 1300 1760 1300 {lab=VSS}
+C {lab_pin.sym} 1760 1300 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {tail share diode, I_tail / 8} 1730 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1560 0 0 {name=MQ4 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+N 120 1530 120 1510 {lab=amp_tail}
+C {lab_pin.sym} 120 1510 0 0 {name=l155 sig_type=std_logic lab=amp_tail}
+N 80 1560 60 1560 {lab=tail_copy}
+C {lab_pin.sym} 60 1560 0 0 {name=l156 sig_type=std_logic lab=tail_copy}
+N 120 1590 120 1610 {lab=VSS}
+C {lab_pin.sym} 120 1610 0 0 {name=l157 sig_type=std_logic lab=VSS}
+N 120 1560 160 1560 {lab=VSS}
+C {lab_pin.sym} 160 1560 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {half share, ladder amplifier} 130 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=MA1 model=nfet_01v8 spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 440 1530 440 1510 {lab=amp_out}
+C {lab_pin.sym} 440 1510 0 0 {name=l159 sig_type=std_logic lab=amp_out}
+N 400 1560 380 1560 {lab=INN}
+C {lab_pin.sym} 380 1560 0 0 {name=l160 sig_type=std_logic lab=INN}
+N 440 1590 440 1610 {lab=amp_tail}
+C {lab_pin.sym} 440 1610 0 0 {name=l161 sig_type=std_logic lab=amp_tail}
+N 440 1560 480 1560 {lab=VSS}
+C {lab_pin.sym} 480 1560 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {senses VCM} 450 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 1560 0 0 {name=MA2 model=nfet_01v8 spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 760 1530 760 1510 {lab=amp_mirror}
+C {lab_pin.sym} 760 1510 0 0 {name=l163 sig_type=std_logic lab=amp_mirror}
+N 720 1560 700 1560 {lab=ladder_mid}
+C {lab_pin.sym} 700 1560 0 0 {name=l164 sig_type=std_logic lab=ladder_mid}
+N 760 1590 760 1610 {lab=amp_tail}
+C {lab_pin.sym} 760 1610 0 0 {name=l165 sig_type=std_logic lab=amp_tail}
+N 760 1560 800 1560 {lab=VSS}
+C {lab_pin.sym} 800 1560 0 0 {name=l166 sig_type=std_logic lab=VSS}
+T {senses the ladder midpoint} 770 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 1560 0 0 {name=MA3 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 1080 1590 1080 1610 {lab=amp_mirror}
+C {lab_pin.sym} 1080 1610 0 0 {name=l167 sig_type=std_logic lab=amp_mirror}
+N 1040 1560 1020 1560 {lab=amp_mirror}
+C {lab_pin.sym} 1020 1560 0 0 {name=l168 sig_type=std_logic lab=amp_mirror}
+N 1080 1530 1080 1510 {lab=VDD}
+C {lab_pin.sym} 1080 1510 0 0 {name=l169 sig_type=std_logic lab=VDD}
+N 1080 1560 1120 1560 {lab=VDD}
+C {lab_pin.sym} 1120 1560 0 0 {name=l170 sig_type=std_logic lab=VDD}
+T {mirror load} 1090 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1560 0 0 {name=MA4 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 1400 1590 1400 1610 {lab=amp_out}
+C {lab_pin.sym} 1400 1610 0 0 {name=l171 sig_type=std_logic lab=amp_out}
+N 1360 1560 1340 1560 {lab=amp_mirror}
+C {lab_pin.sym} 1340 1560 0 0 {name=l172 sig_type=std_logic lab=amp_mirror}
+N 1400 1530 1400 1510 {lab=VDD}
+C {lab_pin.sym} 1400 1510 0 0 {name=l173 sig_type=std_logic lab=VDD}
+N 1400 1560 1440 1560 {lab=VDD}
+C {lab_pin.sym} 1440 1560 0 0 {name=l174 sig_type=std_logic lab=VDD}
+T {mirror load} 1410 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1560 0 0 {name=CA model=cap_mim_m3_1 spiceprefix=X W=10 L=10 MF=1}
+N 1700 1530 1700 1510 {lab=amp_out}
+C {lab_pin.sym} 1700 1510 0 0 {name=l175 sig_type=std_logic lab=amp_out}
+N 1700 1590 1700 1610 {lab=VSS}
+C {lab_pin.sym} 1700 1610 0 0 {name=l176 sig_type=std_logic lab=VSS}
+T {dominant pole of the ladder loop} 1730 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1820 0 0 {name=MA5 model=pfet_01v8 spiceprefix=X W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+N 120 1850 120 1870 {lab=ladder_top}
+C {lab_pin.sym} 120 1870 0 0 {name=l177 sig_type=std_logic lab=ladder_top}
+N 80 1820 60 1820 {lab=amp_out}
+C {lab_pin.sym} 60 1820 0 0 {name=l178 sig_type=std_logic lab=amp_out}
+N 120 1790 120 1770 {lab=VDD}
+C {lab_pin.sym} 120 1770 0 0 {name=l179 sig_type=std_logic lab=VDD}
+N 120 1820 160 1820 {lab=VDD}
+C {lab_pin.sym} 160 1820 0 0 {name=l180 sig_type=std_logic lab=VDD}
+T {ladder supply, about 5 uA} 130 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1820 0 0 {name=RL1 model=res_high_po spiceprefix=X W=0.35 L=108 mult=1}
+N 420 1790 420 1770 {lab=ladder_top}
+C {lab_pin.sym} 420 1770 0 0 {name=l181 sig_type=std_logic lab=ladder_top}
+N 420 1850 420 1870 {lab=ladder_mid}
+C {lab_pin.sym} 420 1870 0 0 {name=l182 sig_type=std_logic lab=ladder_mid}
+N 400 1820 380 1820 {lab=VSS}
+C {lab_pin.sym} 380 1820 0 0 {name=l183 sig_type=std_logic lab=VSS}
+T {upper knee, 0.38 x VCM above the midpoint} 450 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 740 1820 0 0 {name=RL2 model=res_high_po spiceprefix=X W=0.35 L=112 mult=1}
+N 740 1790 740 1770 {lab=ladder_mid}
+C {lab_pin.sym} 740 1770 0 0 {name=l184 sig_type=std_logic lab=ladder_mid}
+N 740 1850 740 1870 {lab=ladder_low}
+C {lab_pin.sym} 740 1870 0 0 {name=l185 sig_type=std_logic lab=ladder_low}
+N 720 1820 700 1820 {lab=VSS}
+C {lab_pin.sym} 700 1820 0 0 {name=l186 sig_type=std_logic lab=VSS}
+T {lower knee, 0.39 x VCM below the midpoint} 770 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 1820 0 0 {name=RL3 model=res_high_po spiceprefix=X W=0.35 L=174 mult=1}
+N 1060 1790 1060 1770 {lab=ladder_low}
+C {lab_pin.sym} 1060 1770 0 0 {name=l187 sig_type=std_logic lab=ladder_low}
+N 1060 1850 1060 1870 {lab=VSS}
+C {lab_pin.sym} 1060 1870 0 0 {name=l188 sig_type=std_logic lab=VSS}
+N 1040 1820 1020 1820 {lab=VSS}
+C {lab_pin.sym} 1020 1820 0 0 {name=l189 sig_type=std_logic lab=VSS}
+T {ladder foot, midpoint held at VCM} 1090 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1820 0 0 {name=MR1 model=pfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+N 1400 1850 1400 1870 {lab=level_low}
+C {lab_pin.sym} 1400 1870 0 0 {name=l190 sig_type=std_logic lab=level_low}
+N 1360 1820 1340 1820 {lab=drain_p}
+C {lab_pin.sym} 1340 1820 0 0 {name=l191 sig_type=std_logic lab=drain_p}
+N 1400 1790 1400 1770 {lab=VDD}
+C {lab_pin.sym} 1400 1770 0 0 {name=l192 sig_type=std_logic lab=VDD}
+N 1400 1820 1440 1820 {lab=VDD}
+C {lab_pin.sym} 1440 1820 0 0 {name=l193 sig_type=std_logic lab=VDD}
+T {replica current, P share} 1410 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1820 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+N 1720 1850 1720 1870 {lab=level_low}
+C {lab_pin.sym} 1720 1870 0 0 {name=l194 sig_type=std_logic lab=level_low}
+N 1680 1820 1660 1820 {lab=drain_n}
+C {lab_pin.sym} 1660 1820 0 0 {name=l195 sig_type=std_logic lab=drain_n}
+N 1720 1790 1720 1770 {lab=VDD}
+C {lab_pin.sym} 1720 1770 0 0 {name=l196 sig_type=std_logic lab=VDD}
+N 1720 1820 1760 1820 {lab=VDD}
+C {lab_pin.sym} 1760 1820 0 0 {name=l197 sig_type=std_logic lab=VDD}
+T {replica current, N share} 1730 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 2080 0 0 {name=MR3 model=nfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
+N 120 2050 120 2030 {lab=level_low}
+C {lab_pin.sym} 120 2030 0 0 {name=l198 sig_type=std_logic lab=level_low}
+N 80 2080 60 2080 {lab=level_low}
+C {lab_pin.sym} 60 2080 0 0 {name=l199 sig_type=std_logic lab=level_low}
+N 120 2110 120 2130 {lab=ladder_low}
+C {lab_pin.sym} 120 2130 0 0 {name=l200 sig_type=std_logic lab=ladder_low}
+N 120 2080 160 2080 {lab=VSS}
+C {lab_pin.sym} 160 2080 0 0 {name=l201 sig_type=std_logic lab=VSS}
+T {replica of the lower clamp, 1/8 of its width} 130 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2080 0 0 {name=MR4 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 440 2050 440 2030 {lab=ladder_low}
+C {lab_pin.sym} 440 2030 0 0 {name=l202 sig_type=std_logic lab=ladder_low}
+N 400 2080 380 2080 {lab=tail_copy}
+C {lab_pin.sym} 380 2080 0 0 {name=l203 sig_type=std_logic lab=tail_copy}
+N 440 2110 440 2130 {lab=VSS}
+C {lab_pin.sym} 440 2130 0 0 {name=l204 sig_type=std_logic lab=VSS}
+N 440 2080 480 2080 {lab=VSS}
+C {lab_pin.sym} 480 2080 0 0 {name=l205 sig_type=std_logic lab=VSS}
+T {takes the replica current back out of the ladder} 450 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 2080 0 0 {name=MR5 model=pfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
+N 760 2110 760 2130 {lab=ladder_top}
+C {lab_pin.sym} 760 2130 0 0 {name=l206 sig_type=std_logic lab=ladder_top}
+N 720 2080 700 2080 {lab=level_high}
+C {lab_pin.sym} 700 2080 0 0 {name=l207 sig_type=std_logic lab=level_high}
+N 760 2050 760 2030 {lab=level_high}
+C {lab_pin.sym} 760 2030 0 0 {name=l208 sig_type=std_logic lab=level_high}
+N 760 2080 800 2080 {lab=VDD}
+C {lab_pin.sym} 800 2080 0 0 {name=l209 sig_type=std_logic lab=VDD}
+T {replica of the upper clamp, 1/8 of its width} 770 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2080 0 0 {name=MR6 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 1080 2050 1080 2030 {lab=level_high}
+C {lab_pin.sym} 1080 2030 0 0 {name=l210 sig_type=std_logic lab=level_high}
+N 1040 2080 1020 2080 {lab=tail_copy}
+C {lab_pin.sym} 1020 2080 0 0 {name=l211 sig_type=std_logic lab=tail_copy}
+N 1080 2110 1080 2130 {lab=VSS}
+C {lab_pin.sym} 1080 2130 0 0 {name=l212 sig_type=std_logic lab=VSS}
+N 1080 2080 1120 2080 {lab=VSS}
+C {lab_pin.sym} 1120 2080 0 0 {name=l213 sig_type=std_logic lab=VSS}
+T {tail share sink, I_tail / 8} 1090 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2080 0 0 {name=CK1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1380 2050 1380 2030 {lab=level_low}
+C {lab_pin.sym} 1380 2030 0 0 {name=l214 sig_type=std_logic lab=level_low}
+N 1380 2110 1380 2130 {lab=VSS}
+C {lab_pin.sym} 1380 2130 0 0 {name=l215 sig_type=std_logic lab=VSS}
+T {holds the gate against n2 coupling} 1410 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2080 0 0 {name=CK2 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1700 2050 1700 2030 {lab=level_high}
+C {lab_pin.sym} 1700 2030 0 0 {name=l216 sig_type=std_logic lab=level_high}
+N 1700 2110 1700 2130 {lab=VSS}
+C {lab_pin.sym} 1700 2130 0 0 {name=l217 sig_type=std_logic lab=VSS}
+T {holds the gate against n2 coupling} 1730 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 2340 0 0 {name=MK1 model=nfet_01v8_lvt spiceprefix=X W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1}
+N 120 2310 120 2290 {lab=VDD}
+C {lab_pin.sym} 120 2290 0 0 {name=l218 sig_type=std_logic lab=VDD}
+N 80 2340 60 2340 {lab=level_low}
+C {lab_pin.sym} 60 2340 0 0 {name=l219 sig_type=std_logic lab=level_low}
+N 120 2370 120 2390 {lab=OP}
+C {lab_pin.sym} 120 2390 0 0 {name=l220 sig_type=std_logic lab=OP}
+N 120 2340 160 2340 {lab=VSS}
+C {lab_pin.sym} 160 2340 0 0 {name=l221 sig_type=std_logic lab=VSS}
+T {lower clamp, strength follows the tail} 130 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2340 0 0 {name=MK2 model=pfet_01v8_lvt spiceprefix=X W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1}
+N 440 2370 440 2390 {lab=VSS}
+C {lab_pin.sym} 440 2390 0 0 {name=l222 sig_type=std_logic lab=VSS}
+N 400 2340 380 2340 {lab=level_high}
+C {lab_pin.sym} 380 2340 0 0 {name=l223 sig_type=std_logic lab=level_high}
+N 440 2310 440 2290 {lab=OP}
+C {lab_pin.sym} 440 2290 0 0 {name=l224 sig_type=std_logic lab=OP}
+N 440 2340 480 2340 {lab=VDD}
+C {lab_pin.sym} 480 2340 0 0 {name=l225 sig_type=std_logic lab=VDD}
+T {upper clamp, bulk on VDD for a sharper knee} 450 2380 0 0 0.15 0.15 {}

@@ -106,3 +106,19 @@ run is named.
      - The clamp of aq_ddta is budgeted at about +-325 mV about VCM and the
        headroom of the adder and OTA was sized for that swing at ss_cold.
      - amplitude and function rows at all three corners
+   * - D1
+     - VCM from aq_bias carries about 30 nV/rtHz at 1 MHz (a 60 kOhm source
+       filtered by 1.8 pF), and the oscillator sees it at Y2 and Y4.
+     - medium
+     - Open. A larger local VCM capacitor (10.8 pF) was tried and slowed
+       start-up to 4.9 us and latched at ss_cold, code 127. The noise row
+       reads the DDTA against its VCM, so this noise is not in that figure.
+     - noise bench comment; phase-noise bench not built yet (pending)
+   * - D2
+     - VCM carries a 23 mV ripple at the oscillation frequency from the gate
+       charge of the OTA's INN side into the VCM filter.
+     - medium
+     - Open. A stiffer VCM (buffer or larger capacitor) changes the loop's
+       margin and must be checked at ss_cold, code 127.
+     - osc and trim benches at every corner (the ripple is inside their
+       figures)

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------
-* aq_ota.cir : dual-output OTA, binary-sliced input pair
+* aq_ota.cir : sliced OTA with a tail-scaled n2 clamp
 * ------------------------------------------------------------
 
 .subckt aq_ota VDD VSS INP INN IT[7] IT[6] IT[5] IT[4] IT[3] IT[2] IT[1] IT[0] OP ON
@@ -48,31 +48,92 @@ XML2 drain_n drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 
 XMS1 OP drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 * ON source, two load units
 XMS2 ON drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* one load unit, half current
-XMS3 bias_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* one load unit, half current
-XMS4 bias_n drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two load units, 1:1 mirror for low noise
+XMS3 bias_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* two load units, 1:1 mirror for low noise
+XMS4 bias_n drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 
-* cascode margin, about 0.15 V
-XRB1 bias_p gate_p VSS sky130_fd_pr__res_high_po W=0.35 L=8
-* one unit, half current
-XMC1 gate_p bias_p mid_p VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* one unit, half current
-XMM1 mid_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode margin, 0.05 to 0.2 V over the codes
+XRB1 bias_p gate_p VSS sky130_fd_pr__res_high_po W=0.35 L=2
+* two units, 1:1 with the sink
+XMC1 gate_p bias_p mid_p VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+* two units, 1:1 with the sink
+XMM1 mid_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 * two units, ON sink cascode
 XMC2 ON bias_p sink_on VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 * two units, ON sink
 XMM2 sink_on gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 
-* cascode margin, about 0.15 V
-XRB2 bias_n gate_n VSS sky130_fd_pr__res_high_po W=0.35 L=8
-* one unit, half current
-XMC3 gate_n bias_n mid_n VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* one unit, half current
-XMM3 mid_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode margin, 0.05 to 0.2 V over the codes
+XRB2 bias_n gate_n VSS sky130_fd_pr__res_high_po W=0.35 L=2
+* two units, 1:1 with the sink
+XMC3 gate_n bias_n mid_n VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+* two units, 1:1 with the sink
+XMM3 mid_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 * two units, OP sink cascode
 XMC4 OP bias_n sink_op VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 * two units, OP sink
 XMM4 sink_op gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+
+* cancels the mirror lag, I/Q within 0.4 deg
+XCF drain_n INP sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+
+* clamp current, a fixed share of the tail
+
+* The clamp lives here because only the OTA sees the tail current. Its strength
+* follows the tail, so the clamp sets the amplitude at every code and the OTA
+* gain, and with it the frequency, keeps following the DAC.
+* copy of the P load
+XMQ1 tail_copy drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of the N load
+XMQ2 tail_copy drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail share diode, I_tail / 8
+XMQ3 tail_copy tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half share, ladder amplifier
+XMQ4 amp_tail tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clamp levels
+
+* senses VCM
+XMA1 amp_out INN amp_tail VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* senses the ladder midpoint
+XMA2 amp_mirror ladder_mid amp_tail VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load
+XMA3 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load
+XMA4 amp_out amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dominant pole of the ladder loop
+XCA amp_out VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* ladder supply, about 5 uA
+XMA5 ladder_top amp_out VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* upper knee, 0.38 x VCM above the midpoint
+XRL1 ladder_top ladder_mid VSS sky130_fd_pr__res_high_po W=0.35 L=108
+* lower knee, 0.39 x VCM below the midpoint
+XRL2 ladder_mid ladder_low VSS sky130_fd_pr__res_high_po W=0.35 L=112
+* ladder foot, midpoint held at VCM
+XRL3 ladder_low VSS VSS sky130_fd_pr__res_high_po W=0.35 L=174
+* replica current, P share
+XMR1 level_low drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica current, N share
+XMR2 level_low drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica of the lower clamp, 1/8 of its width
+XMR3 level_low level_low ladder_low VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* takes the replica current back out of the ladder
+XMR4 ladder_low tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica of the upper clamp, 1/8 of its width
+XMR5 ladder_top level_high level_high VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail share sink, I_tail / 8
+XMR6 level_high tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clamp devices
+
+* holds the gate against n2 coupling
+XCK1 level_low VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* holds the gate against n2 coupling
+XCK2 level_high VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* lower clamp, strength follows the tail
+XMK1 VDD level_low OP VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* upper clamp, bulk on VDD for a sharper knee
+XMK2 VSS level_high OP VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 
 .ends aq_ota
