@@ -14,7 +14,7 @@ SCHEMS  := $(patsubst cells/src/%.cir,cells/%.sch,$(SOURCES))
 NETLIST := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 HEADERS := build/corners/tt.spice build/corners/ss_cold.spice build/corners/ff_hot.spice
 
-.PHONY: all netlist schematics sim trim test pytest signoff clean
+.PHONY: all netlist schematics sim trim test pytest signoff plots clean
 .PHONY: layout drc lvs pex model datasheet sweep crossings
 
 all: netlist
@@ -51,6 +51,11 @@ pytest:
 
 signoff: netlist
 	signoff run signoff/arago_quad.toml
+
+# ---- datasheet curves, from the last sign-off run ----------------------
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/arago_quad/spec
 
 # ---- not built yet --------------------------------------------------------
 
