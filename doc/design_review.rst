@@ -32,8 +32,9 @@ run is named.
      - The OTA input pair is cut into binary slices, each tailed by its own DAC
        line, so every slice runs at one current density and gm follows the
        tail current. A soft clamp at n2, referenced to VCM, sets the amplitude.
-     - law bench (f against measured tail current at codes 0, 42, 127, with
-       the fitted exponent); range, step and trim rows
+     - osc bench (f against the measured tail current at codes 0, 42 and
+       127: exponent 0.458 at tt, 0.495 at ss_cold, 0.418 at ff_hot in the CI
+       run of commit bd0f320); range, step and trim rows
    * - R2
      - A fourth-root law with a 16-LSB base spans 1.729 against the 1.731
        needed at the signed corners and 1.97 at the crossings.
@@ -48,7 +49,8 @@ run is named.
      - high
      - C1 exceeds C2 by the excess chosen in aq_rc, sized for code 0 with the
        adder gain and the loop poles counted.
-     - startup row (20 mismatch samples), range bench at code 0, function row
+     - startup row (20 mismatch samples, codes 64 and 0 in each), range
+       bench at code 0, function row
    * - R4
      - n2 swings below the input floor of the adder at ss_cold when VCM is
        0.9 V.
