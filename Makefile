@@ -15,7 +15,7 @@ NETLIST := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 HEADERS := build/corners/tt.spice build/corners/ss_cold.spice build/corners/ff_hot.spice
 
 .PHONY: all netlist schematics sim trim test pytest signoff plots clean
-.PHONY: layout drc lvs pex model datasheet sweep crossings
+.PHONY: model layout drc lvs pex datasheet sweep crossings
 
 all: netlist
 
@@ -42,6 +42,9 @@ sim: netlist
 trim: netlist
 	$(PYTHON) -m aq.trim --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
+model: netlist
+	$(PYTHON) -m aq.model --corner $(CORNER)
+
 # ---- tests and sign-off ---------------------------------------------------
 
 test: pytest signoff
@@ -59,7 +62,7 @@ plots:
 
 # ---- not built yet --------------------------------------------------------
 
-layout drc lvs pex model datasheet sweep crossings:
+layout drc lvs pex datasheet sweep crossings:
 	@echo "make $@: not built yet"
 	@exit 1
 

@@ -34,6 +34,7 @@ FLAT_PCT = 2.0
 COMMAND_TIMEOUT_S = 900
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ("aq_ddta", "aq_rc", "aq_bias", "aq_dac", "aq_buf")
 
 
 class TrimError(RuntimeError):
@@ -199,8 +200,7 @@ def main(argv=None):
         extra = [x for x in (args.temp, args.vdd) if x]
         subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), args.corner, *extra],
                        check=True)
-        netlists = [ROOT / "build" / "netlist" / f"{cell}.spice"
-                    for cell in ("aq_ddta", "aq_rc", "aq_bias", "aq_dac", "aq_buf")]
+        netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
         for path in netlists:
             if not path.exists():
                 raise SystemExit(f"trim: {path} is missing (run make netlist)")

@@ -1,0 +1,213 @@
+# ---------------------------------------------------------------------------
+# model.py : model parameters from block runs, and its check
+# ---------------------------------------------------------------------------
+"""Model of the oscillator against the transistors.
+
+    python3 -m aq.model --corner tt       by hand
+    python3 -m aq.model --signoff         as the model bench of signoff
+
+The DAC's unit current and base come from a run of aq_bias and aq_dac alone.
+The law ln(f / F_REF) = A x + B x^2, x = ln(I_tail / I_REF), is fitted to
+settled closed-loop runs of the whole macro at codes 0, 64 and 127, and
+amplitude, DC level and t90 come from the run at code 64. The SystemVerilog model then runs in Icarus at codes 0, 16, 42, 64 and
+127 and is compared with the transistors at each.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from aq import rawfile, signal, trim
+
+ROOT = trim.ROOT
+CODES = (0, 16, 42, 64, 127)
+WINDOW_S = (12e-6, 22e-6)
+STOP_S = 22e-6
+DAC_STOP_S = 20e-6
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ---- block run: DAC unit current -------------------------------------------
+
+DAC_DECK = """dac block run for the model
+.include {header}
+{netlists}
+.param code=0
+.func bit(c,k) {{floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}}
+Vdd   vdd 0 {{vdd}}
+Ren   vdd en 1k
+Vc6   c6 0 {{vdd*bit(code,6)}}
+Vc5   c5 0 {{vdd*bit(code,5)}}
+Vc4   c4 0 {{vdd*bit(code,4)}}
+Vc3   c3 0 {{vdd*bit(code,3)}}
+Vc2   c2 0 {{vdd*bit(code,2)}}
+Vc1   c1 0 {{vdd*bit(code,1)}}
+Vc0   c0 0 {{vdd*bit(code,0)}}
+Xbias vdd 0 en iref vbn vcm aq_bias
+Xdac  vdd 0 en c6 c5 c4 c3 c2 c1 c0 iref t7 t6 t5 t4 t3 t2 t1 t0 aq_dac
+Vt7   t7 0 0.3
+Vt6   t6 0 0.3
+Vt5   t5 0 0.3
+Vt4   t4 0 0.3
+Vt3   t3 0 0.3
+Vt2   t2 0 0.3
+Vt1   t1 0 0.3
+Vt0   t0 0 0.3
+.control
+set num_threads=1
+tran 20n {stop}
+let tail = -(i(vt7)+i(vt6)+i(vt5)+i(vt4)+i(vt3)+i(vt2)+i(vt1)+i(vt0))
+meas tran tail0 avg tail from={start} to={stop}
+set tail0_value = "$&tail0"
+alterparam code=127
+reset
+tran 20n {stop}
+let tail = -(i(vt7)+i(vt6)+i(vt5)+i(vt4)+i(vt3)+i(vt2)+i(vt1)+i(vt0))
+meas tran tail127 avg tail from={start} to={stop}
+echo "dac_tail0 = $tail0_value"
+echo "dac_tail127 = $&tail127"
+.endc
+.end
+"""
+
+
+def dac_run(workdir, header, netlists):
+    deck = workdir / "model_dac.sp"
+    deck.write_text(DAC_DECK.format(header=header,
+                                    netlists="\n".join(f".include {path}" for path in netlists),
+                                    start=DAC_STOP_S * 0.8, stop=DAC_STOP_S))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, text=True,
+                            capture_output=True, timeout=900)
+    (workdir / "model_dac.log").write_text(result.stdout + result.stderr)
+    values = dict(re.findall(r"^(dac_tail\d+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
+    if result.returncode or len(values) != 2:
+        raise ModelError("the DAC block run failed (see model_dac.log)")
+    tail0, tail127 = float(values["dac_tail0"]), float(values["dac_tail127"])
+    if tail0 <= 0 or tail127 <= tail0:
+        raise ModelError(f"the DAC block run gave {tail0:.3g} A at code 0 and {tail127:.3g} A at 127")
+    lsb = (tail127 - tail0) / 127
+    return lsb * 1e6, tail0 / lsb
+
+
+# ---- closed-loop runs ------------------------------------------------------
+
+def closed_loop(session):
+    runs = {}
+    for code in CODES:
+        t, i, q, _ = trim.run_code(session, code, STOP_S)
+        start, stop = WINDOW_S
+        window = (t >= start) & (t <= stop)
+        runs[code] = {
+            "f": signal.frequency(t, i, start, stop),
+            "amp_i": signal.amplitude(t, i, start, stop),
+            "amp_q": signal.amplitude(t, q, start, stop),
+            "dc_i": float(i[window].mean()),
+            "dc_q": float(q[window].mean()),
+            "t90": max(signal.t90(t, i, trim.ENABLE_S, WINDOW_S),
+                       signal.t90(t, q, trim.ENABLE_S, WINDOW_S)),
+        }
+        print(f"model: code {code:3d}  {runs[code]['f'] / 1e6:.4f} MHz", file=sys.stderr)
+    return runs
+
+
+def parameters(lsb_ua, base_lsb, runs):
+    """ln(f / F_REF) = A x + B x^2 with x = ln(I_tail / I_REF), I_REF the tail
+    at code 0, fitted through the runs at codes 0, 64 and 127."""
+    tail_ref = lsb_ua * base_lsb
+    x64 = math.log((base_lsb + 64) / base_lsb)
+    x127 = math.log((base_lsb + 127) / base_lsb)
+    y64 = math.log(runs[64]["f"] / runs[0]["f"])
+    y127 = math.log(runs[127]["f"] / runs[0]["f"])
+    curvature = (y127 / x127 - y64 / x64) / (x127 - x64)
+    middle = runs[64]
+    return {
+        "I_LSB_UA": lsb_ua,
+        "BASE_LSB": base_lsb,
+        "I_REF_UA": tail_ref,
+        "F_REF_HZ": runs[0]["f"],
+        "LAW_A": y64 / x64 - curvature * x64,
+        "LAW_B": curvature,
+        "AMP_I_V": middle["amp_i"],
+        "AMP_Q_V": middle["amp_q"],
+        "DC_I_V": middle["dc_i"],
+        "DC_Q_V": middle["dc_q"],
+        "T90_NS": middle["t90"] * 1e9,
+    }
+
+
+# ---- the model in Icarus ---------------------------------------------------
+
+def run_model(workdir, params):
+    header = workdir / "aq_osc_params.svh"
+    lines = ["// aq_osc_params.svh : written by aq/model.py from this corner's runs"]
+    lines += [f"`define {name} {value:.9e}" for name, value in params.items()]
+    header.write_text("\n".join(lines) + "\n")
+    binary = workdir / "aq_osc.vvp"
+    compile_ = subprocess.run(["iverilog", "-g2012", "-I", str(workdir), "-o", str(binary),
+                               str(ROOT / "model" / "aq_osc.sv"), str(ROOT / "model" / "tb_aq_osc.sv")],
+                              text=True, capture_output=True)
+    if compile_.returncode:
+        raise ModelError(f"iverilog failed: {compile_.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=workdir, text=True,
+                            capture_output=True, timeout=600)
+    (workdir / "model_icarus.log").write_text(result.stdout + result.stderr)
+    found = {int(code): float(value) for code, value in
+             re.findall(r"^model_f_code(\d+)_hz = ([-+0-9.eE]+)\s*$", result.stdout, re.M)}
+    if result.returncode or sorted(found) != sorted(CODES):
+        raise ModelError("the model run failed (see model_icarus.log)")
+    return found
+
+
+# ---- entry -----------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="oscillator model against the transistors")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--signoff", action="store_true")
+    args = parser.parse_args(argv)
+
+    if args.signoff:
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlists = [os.environ["SIGNOFF_NETLIST"]]
+    else:
+        workdir = ROOT / "build" / "model" / args.corner
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), args.corner], check=True)
+        netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in trim.CELLS]
+
+    try:
+        lsb_ua, base_lsb = dac_run(workdir, header, netlists)
+        session = trim.Session(trim.write_deck(workdir, header, netlists), workdir)
+        try:
+            runs = closed_loop(session)
+        finally:
+            session.close()
+        params = parameters(lsb_ua, base_lsb, runs)
+        model = run_model(workdir, params)
+    except (ModelError, trim.TrimError, rawfile.RawFileError, signal.MeasurementError,
+            subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    errors = {code: abs(model[code] - runs[code]["f"]) / runs[code]["f"] * 100 for code in CODES}
+    for code in CODES:
+        print(f"model: code {code:3d}  model {model[code] / 1e6:.4f} MHz  "
+              f"transistors {runs[code]['f'] / 1e6:.4f} MHz  {errors[code]:.2f}%", file=sys.stderr)
+    print(f"law_a = {params['LAW_A']:.6g}")
+    print(f"law_b = {params['LAW_B']:.6g}")
+    print(f"i_lsb_ua = {params['I_LSB_UA']:.6g}")
+    print(f"f_err_pct = {max(errors.values()):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

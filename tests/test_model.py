@@ -1,0 +1,42 @@
+# ---------------------------------------------------------------------------
+# test_model.py : fit of the model's frequency law
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from aq import model
+
+
+def runs_for(law, lsb_ua, base_lsb):
+    runs = {}
+    for code in model.CODES:
+        runs[code] = {"f": law(lsb_ua * (base_lsb + code)), "amp_i": 0.24, "amp_q": 0.21,
+                      "dc_i": 1.01, "dc_q": 0.99, "t90": 1.2e-6}
+    return runs
+
+
+@pytest.mark.parametrize("exponent", [0.25, 0.458, 0.5])
+def test_power_law_is_recovered(exponent):
+    law = lambda tail_ua: 1.1e6 * tail_ua ** exponent
+    params = model.parameters(0.98, 32.0, runs_for(law, 0.98, 32.0))
+    assert params["LAW_A"] == pytest.approx(exponent, rel=1e-9)
+    assert params["LAW_B"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bent_law_meets_every_fitted_code():
+    law = lambda tail_ua: 2e5 * math.exp(0.6 * math.log(tail_ua) - 0.03 * math.log(tail_ua) ** 2)
+    params = model.parameters(1.0, 32.0, runs_for(law, 1.0, 32.0))
+    for code in (0, 16, 42, 64, 127):
+        x = math.log((32 + code) / 32)
+        f = params["F_REF_HZ"] * math.exp(params["LAW_A"] * x + params["LAW_B"] * x * x)
+        assert f == pytest.approx(law(32 + code), rel=1e-9)
+
+
+def test_amplitudes_and_t90_come_from_code_64():
+    runs = runs_for(lambda tail_ua: 1e6 * math.sqrt(tail_ua), 1.0, 32.0)
+    runs[64].update(amp_i=0.30, amp_q=0.20, t90=2.5e-6)
+    params = model.parameters(1.0, 32.0, runs)
+    assert (params["AMP_I_V"], params["AMP_Q_V"]) == (0.30, 0.20)
+    assert params["T90_NS"] == pytest.approx(2500.0)
