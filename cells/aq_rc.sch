@@ -9,7 +9,7 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=N1}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=N2}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=W}
-C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R1 model=res_high_po spiceprefix=X W=1.41 L=20.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R1 model=res_high_po spiceprefix=X W=1.41 L=20.1 mult=1}
 N 100 -30 100 -50 {lab=W}
 C {lab_pin.sym} 100 -50 0 0 {name=l5 sig_type=std_logic lab=W}
 N 100 30 100 50 {lab=N2}

@@ -125,11 +125,14 @@ run is named.
      - osc and trim benches at every corner (the ripple is inside their
        figures)
    * - D3
-     - The adder's unity-feedback loop peaks by 11.5 dB near 110 MHz at tt
-       and 15 dB at ff_hot (Miller capacitor of 8 x 8 um), a phase margin of
-       about 15 deg, so a slow edge or a larger load could ring or oscillate.
+     - The adder's unity-feedback loop peaked by 11.5 dB near 110 MHz at tt
+       and 15 dB at ff_hot with the first Miller capacitor (8 x 8 um), and by
+       29 dB at tt once the noise work widened its input pairs: a phase margin
+       of a few degrees, so a larger load could make it oscillate.
      - high
-     - A Miller capacitor of 16 x 16 um brings the peaking to 0.07 dB at tt,
-       0.09 dB at ss_cold and 2.4 dB at ff_hot in hand runs of the adder
-       bench, with the -3 dB point at 134 to 167 MHz.
-     - adder bench and the project's own row adder_peaking (at most 3 dB)
+     - Open. Larger Miller capacitors that meet 3 dB slow the adder at 8 MHz
+       and move the oscillator's frequency and amplitude far off (design
+       notes). The compensation has to be reworked with the adder's output
+       stage.
+     - adder bench and the project's own row adder_peaking (at most 3 dB),
+       in the pending list with its figures

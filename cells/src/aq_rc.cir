@@ -7,7 +7,7 @@
 * resistor
 
 * I and Q equal near the 8 MHz code
-XR1 W N2 VSS sky130_fd_pr__res_high_po W=1.41 L=20.6
+XR1 W N2 VSS sky130_fd_pr__res_high_po W=1.41 L=20.1
 
 * C1 array, 26 units, 30 % over C2 for a sure start at code 0
 
