@@ -15,8 +15,6 @@ amplitude, DC level and t90 come from the run at code 64. The SystemVerilog mode
 
 import argparse
 import math
-import os
-import pathlib
 import re
 import subprocess
 import sys
@@ -173,16 +171,7 @@ def main(argv=None):
     parser.add_argument("--signoff", action="store_true")
     args = parser.parse_args(argv)
 
-    if args.signoff:
-        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlists = [os.environ["SIGNOFF_NETLIST"]]
-    else:
-        workdir = ROOT / "build" / "model" / args.corner
-        workdir.mkdir(parents=True, exist_ok=True)
-        header = workdir / "header.spice"
-        subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), args.corner], check=True)
-        netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in trim.CELLS]
+    workdir, header, netlists = trim.workspace("model", args.signoff, args.corner)
 
     try:
         lsb_ua, base_lsb = dac_run(workdir, header, netlists)

@@ -179,6 +179,24 @@ def final(session, code):
 
 # ---- entry ----------------------------------------------------------------
 
+def workspace(name, signoff, corner, temp=None, vdd=None):
+    """Run folder, model header and cell netlists, from signoff or by hand."""
+    if signoff:
+        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                [os.environ["SIGNOFF_NETLIST"]])
+    tag = corner + (f"_{temp}C" if temp else "") + (f"_{vdd}V" if vdd else "")
+    workdir = ROOT / "build" / name / tag
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), corner,
+                    *[x for x in (temp, vdd) if x]], check=True)
+    netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
+    for path in netlists:
+        if not path.exists():
+            raise SystemExit(f"{name}: {path} is missing (run make netlist)")
+    return workdir, header, netlists
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="production trim to 8.00 MHz")
     parser.add_argument("--corner", default="tt")
@@ -187,23 +205,10 @@ def main(argv=None):
     parser.add_argument("--signoff", action="store_true")
     args = parser.parse_args(argv)
 
+    tag = args.corner + (f"_{args.temp}C" if args.temp else "") + (f"_{args.vdd}V" if args.vdd else "")
     if args.signoff:
-        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlists = [os.environ["SIGNOFF_NETLIST"]]
         tag = os.environ.get("SIGNOFF_CORNER", "signoff")
-    else:
-        tag = args.corner + (f"_{args.temp}C" if args.temp else "") + (f"_{args.vdd}V" if args.vdd else "")
-        workdir = ROOT / "build" / "trim" / tag
-        workdir.mkdir(parents=True, exist_ok=True)
-        header = workdir / "header.spice"
-        extra = [x for x in (args.temp, args.vdd) if x]
-        subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), args.corner, *extra],
-                       check=True)
-        netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
-        for path in netlists:
-            if not path.exists():
-                raise SystemExit(f"trim: {path} is missing (run make netlist)")
+    workdir, header, netlists = workspace("trim", args.signoff, args.corner, args.temp, args.vdd)
 
     deck = write_deck(workdir, header, netlists)
     session = Session(deck, workdir)

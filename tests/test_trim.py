@@ -23,14 +23,18 @@ def test_search_finds_the_nearest_code(f_code0):
     assert trim.search(law) == nearest(law)
 
 
-def test_first_code_is_64():
+def recorded_search(law):
     asked = []
 
-    def law(code):
+    def measure(code):
         asked.append(code)
-        return square_root_law(5.25e6)(code)
+        return law(code)
 
-    trim.search(law)
+    return trim.search(measure), asked
+
+
+def test_first_code_is_64():
+    _, asked = recorded_search(square_root_law(5.25e6))
     assert asked[0] == 64
 
 
@@ -40,12 +44,6 @@ def test_out_of_range_ends_at_the_rails():
 
 
 def test_each_code_is_simulated_once():
-    asked = []
-
-    def law(code):
-        asked.append(code)
-        return square_root_law(5.25e6)(code)
-
-    trim.search(law)
+    _, asked = recorded_search(square_root_law(5.25e6))
     assert len(asked) == len(set(asked))
     assert len(asked) <= 8
