@@ -33,8 +33,8 @@ run is named.
        line, so every slice runs at one current density and gm follows the
        tail current. A soft clamp at n2, referenced to VCM, sets the amplitude.
      - osc bench (f against the measured tail current at codes 0, 42 and
-       127: exponent 0.458 at tt, 0.495 at ss_cold, 0.418 at ff_hot in the CI
-       run of commit bd0f320); range, step and trim rows
+       127: exponent 0.465 at tt, 0.509 at ss_cold, 0.425 at ff_hot in the CI
+       run of commit c7f184e); range, step and trim rows
    * - R2
      - A fourth-root law with a 16-LSB base spans 1.729 against the 1.731
        needed at the signed corners and 1.97 at the crossings.
@@ -105,8 +105,10 @@ run is named.
      - A clamp at +-250 mV on n2 gives 138 mV at IOUT at ff_hot and 142 mV at
        QOUT at ss_cold after buffers of gain 0.9.
      - high
-     - The clamp of aq_ddta is budgeted at about +-325 mV about VCM and the
-       headroom of the adder and OTA was sized for that swing at ss_cold.
+     - The clamp sits in aq_ota, fed from a copy of the tail current, with
+       knees at about 0.38 to 0.39 of VCM (near +-385 mV at tt), so n2 swings
+       about +-330 to 400 mV. The smaller output reads 197 mV at ss_cold and
+       220 mV at ff_hot after trim in the CI run of commit c7f184e.
      - amplitude and function rows at all three corners
    * - D1
      - VCM from aq_bias carries about 30 nV/rtHz at 1 MHz (a 60 kOhm source
