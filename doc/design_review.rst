@@ -132,9 +132,20 @@ run is named.
        29 dB at tt once the noise work widened its input pairs: a phase margin
        of a few degrees, so a larger load could make it oscillate.
      - high
-     - Open. Larger Miller capacitors that meet 3 dB slow the adder at 8 MHz
-       and move the oscillator's frequency and amplitude far off (design
-       notes). The compensation has to be reworked with the adder's output
-       stage.
+     - Open. W carries the OTA's input gates (about 2 pF) and R, so the
+       output pole of the adder sits near 100 MHz at 150 uA, while the Miller
+       loop's unity-gain frequency is several hundred MHz. A Miller capacitor
+       that gives 45 deg (26 um or more) slows the adder at 8 MHz and moves
+       the oscillator far off (design notes). Options are a buffer in front of
+       the OTA, a faster output stage within the current budget, or smaller
+       OTA units.
      - adder bench and the project's own row adder_peaking (at most 3 dB),
        in the pending list with its figures
+   * - D4
+     - The adder's gain from Y1 to W is -0.24 dB at tt and -1.27 dB at
+       ff_hot on the adder bench, against a budget of 1%, which eats start
+       margin at code 0.
+     - medium
+     - Open. The 30% capacitor excess of aq_rc still starts code 0 at every
+       corner and on every mismatch sample of the CI runs.
+     - adder bench (dc_gain_db is printed), startup row at code 0, range row
