@@ -15,7 +15,7 @@ NETLIST := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 HEADERS := build/corners/tt.spice build/corners/ss_cold.spice build/corners/ff_hot.spice
 
 .PHONY: all netlist schematics sim trim test pytest signoff plots clean
-.PHONY: model layout drc lvs pex datasheet sweep crossings
+.PHONY: model crossings layout drc lvs pex datasheet sweep
 
 all: netlist
 
@@ -55,6 +55,19 @@ pytest:
 signoff: netlist
 	signoff run signoff/arago_quad.toml
 
+# ---- crossings, outside CI (make -j8 crossings) ---------------------------
+
+CROSSINGS := slow_hot_high_rc fast_cold_low_rc fast_hot_low_vdd slow_dev_low_rc fast_dev_high_rc
+CROSSING_BENCHES := bias dac noise adder osc
+CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)__$(c).out))
+
+crossings: $(CROSSING_RUNS)
+	tclsh sim/collect.tcl doc/crossings.csv $(CROSSING_RUNS)
+
+build/crossings/%.out: netlist
+	@mkdir -p build/crossings
+	tclsh sim/run.tcl $(firstword $(subst __, ,$*)) $(lastword $(subst __, ,$*)) > $@ 2>&1 || echo "run failed" >> $@
+
 # ---- datasheet curves, from the last sign-off run ----------------------
 
 plots:
@@ -62,7 +75,7 @@ plots:
 
 # ---- not built yet --------------------------------------------------------
 
-layout drc lvs pex datasheet sweep crossings:
+layout drc lvs pex datasheet sweep:
 	@echo "make $@: not built yet"
 	@exit 1
 

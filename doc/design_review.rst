@@ -149,3 +149,11 @@ run is named.
      - Open. The 30% capacitor excess of aq_rc still starts code 0 at every
        corner and on every mismatch sample of the CI runs.
      - adder bench (dc_gain_db is printed), startup row at code 0, range row
+   * - D5
+     - At the crossings, fast devices at -40 C with low R and C give
+       irregular waveforms at codes 64 and 127, and fast devices at 85 C and
+       1.62 V fall to 95 mV at code 64 and stop at code 127.
+     - high
+     - Open. The first is likely the adder's ringing (D3); the second is the
+       headroom of the adder and OTA at the largest tail currents.
+     - make crossings (doc/crossings.csv, run once outside CI), pending list

@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 #
 # tclsh sim/corners.tcl OUTFILE CORNER [TEMP] [VDD]
-#   CORNER is tt, ss_cold or ff_hot, or a process (tt ss ff sf fs) at nominal R and C
+#   CORNER is tt, ss_cold or ff_hot, a process (tt ss ff sf fs) at nominal R and C,
+#   or one of the crossings below them
 
 set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
 
@@ -17,6 +18,11 @@ set corners {
     ff      ff   nom   nom    27   1.80
     sf      sf   nom   nom    27   1.80
     fs      fs   nom   nom    27   1.80
+    slow_hot_high_rc     ss   high  high   85   1.62
+    fast_cold_low_rc     ff   low   low   -40   1.98
+    fast_hot_low_vdd     ff   low   low    85   1.62
+    slow_dev_low_rc      ss   low   low    27   1.80
+    fast_dev_high_rc     ff   high  high   27   1.80
 }
 
 lassign $argv out name temp vdd
