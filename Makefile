@@ -39,18 +39,22 @@ build/corners/%.spice: sim/corners.tcl
 sim: netlist
 	tclsh sim/run.tcl $(BENCH) $(CORNER) $(TEMP) $(VDD)
 
-trim: netlist
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+trim: netlist build/requirements.stamp
 	$(PYTHON) -m aq.trim --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
-model: netlist
+model: netlist build/requirements.stamp
 	$(PYTHON) -m aq.model --corner $(CORNER)
 
 # ---- tests and sign-off ---------------------------------------------------
 
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: build/requirements.stamp
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: netlist
 	signoff run signoff/arago_quad.toml
