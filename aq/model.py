@@ -9,8 +9,9 @@
 The DAC's unit current and base come from a run of aq_bias and aq_dac alone.
 The law ln(f / F_REF) = A x + B x^2, x = ln(I_tail / I_REF), is fitted to
 settled closed-loop runs of the whole macro at codes 0, 64 and 127, and
-amplitude, DC level and t90 come from the run at code 64. The SystemVerilog model then runs in Icarus at codes 0, 16, 42, 64 and
-127 and is compared with the transistors at each.
+amplitude, DC level and t90 come from the run at code 64. The SystemVerilog
+model then runs in Icarus at codes 0, 16, 42, 64 and 127 and is compared with
+the transistors at each.
 """
 
 import argparse

@@ -205,10 +205,8 @@ def main(argv=None):
     parser.add_argument("--signoff", action="store_true")
     args = parser.parse_args(argv)
 
-    tag = args.corner + (f"_{args.temp}C" if args.temp else "") + (f"_{args.vdd}V" if args.vdd else "")
-    if args.signoff:
-        tag = os.environ.get("SIGNOFF_CORNER", "signoff")
     workdir, header, netlists = workspace("trim", args.signoff, args.corner, args.temp, args.vdd)
+    tag = os.environ.get("SIGNOFF_CORNER", "signoff") if args.signoff else workdir.name
 
     deck = write_deck(workdir, header, netlists)
     session = Session(deck, workdir)
