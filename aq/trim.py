@@ -25,8 +25,8 @@ from aq import rawfile, signal
 
 TARGET_HZ = 8.00e6
 ENABLE_S = 1e-6
-SEARCH_STOP_S = 22e-6
-SEARCH_WINDOW_S = (12e-6, 22e-6)
+SEARCH_STOP_S = 8e-6
+SEARCH_WINDOW_S = (5e-6, 8e-6)
 FINAL_STOP_S = 30e-6
 FINAL_WINDOW_S = (20e-6, 30e-6)
 MIN_AMPLITUDE_V = 0.150

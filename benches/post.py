@@ -92,7 +92,8 @@ def step():
 
 
 def startup():
-    final = (24e-6, 30e-6)
+    # A run not settled by 16 us fails here, so 20 us judges the 15 us limit.
+    final = (16e-6, 20e-6)
     worst = 0.0
     for code in (64, 0):
         t, i, q = waves(f"startup{code}.raw")
