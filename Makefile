@@ -8,14 +8,14 @@ VDD    ?=
 BENCH  ?= osc
 PYTHON ?= python3
 
-LEAVES  := aq_ddta aq_rc aq_bias aq_dac aq_buf
+LEAVES  := aq_core aq_ddta aq_rc aq_bias aq_dac aq_buf
 SOURCES := $(wildcard cells/src/*.cir)
 SCHEMS  := $(patsubst cells/src/%.cir,cells/%.sch,$(SOURCES))
 NETLIST := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 HEADERS := build/corners/tt.spice build/corners/ss_cold.spice build/corners/ff_hot.spice
 
 .PHONY: all netlist schematics sim trim test pytest signoff plots clean
-.PHONY: model crossings layout drc lvs pex datasheet sweep
+.PHONY: model crossings layout drc lvs pex layout-plot datasheet sweep
 
 all: netlist
 
@@ -43,10 +43,10 @@ build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@mkdir -p build && touch $@
 
-trim: netlist build/requirements.stamp
+trim: netlist pex build/requirements.stamp
 	$(PYTHON) -m aq.trim --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
-model: netlist build/requirements.stamp
+model: netlist pex build/requirements.stamp
 	$(PYTHON) -m aq.model --corner $(CORNER)
 
 # ---- tests and sign-off ---------------------------------------------------
@@ -56,7 +56,9 @@ test: pytest signoff
 pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/aq_ddta.toml
+	signoff run signoff/aq_core.toml
 	signoff run signoff/arago_quad.toml
 
 # ---- crossings, outside CI (make -j8 crossings) ---------------------------
@@ -77,9 +79,38 @@ build/crossings/%.out: netlist
 plots:
 	$(PYTHON) doc/plots.py build/signoff/arago_quad/spec
 
+# ---- drawn core ------------------------------------------------------------
+
+DRAWN  := aq_ddta aq_core
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/aq_core.mag
+
+build/layout/aq_core.mag: layout/core.tcl build/netlist/aq_ddta.spice
+	@mkdir -p build/layout
+	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep -q "core.tcl: done" build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
+
+drc: layout netlist
+	signoff run signoff/aq_ddta.toml --only drc
+	signoff run signoff/aq_core.toml --only drc
+
+lvs: layout netlist
+	signoff run signoff/aq_ddta.toml --only lvs
+	signoff run signoff/aq_core.toml --only lvs
+
+pex: build/extracted/aq_core.spice
+
+build/extracted/aq_core.spice: build/layout/aq_core.mag $(NETLIST)
+	signoff extract signoff/aq_ddta.toml aq_ddta
+	signoff extract signoff/aq_core.toml aq_core
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/aq_core.gds doc/plots/core_layout.png
+
 # ---- not built yet --------------------------------------------------------
 
-layout drc lvs pex datasheet sweep:
+datasheet sweep:
 	@echo "make $@: not built yet"
 	@exit 1
 

@@ -175,6 +175,7 @@ def main(argv=None):
     workdir, header, netlists = trim.workspace("model", args.signoff, args.corner)
 
     try:
+        trim.check_extracted(netlists)
         lsb_ua, base_lsb = dac_run(workdir, header, netlists)
         session = trim.Session(trim.write_deck(workdir, header, netlists), workdir)
         try:

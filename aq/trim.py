@@ -34,7 +34,8 @@ FLAT_PCT = 2.0
 COMMAND_TIMEOUT_S = 900
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ("aq_ddta", "aq_rc", "aq_bias", "aq_dac", "aq_buf")
+CELLS = ("aq_bias", "aq_dac", "aq_buf")
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "aq_core.spice"
 
 
 class TrimError(RuntimeError):
@@ -102,8 +103,7 @@ def write_deck(workdir, header, netlists):
     lines = ["trim deck: aq_top with its mixer loads, code set by alterparam",
              f".include {header}"]
     lines += [f".include {path}" for path in netlists]
-    lines += [f".include {ROOT / 'cells' / 'aq_core.spice'}",
-              f".include {ROOT / 'cells' / 'aq_top.spice'}",
+    lines += [f".include {ROOT / 'cells' / 'aq_top.spice'}",
               f".include {ROOT / 'benches' / 'mixer_load.spice'}",
               f".param code=64 ten={ENABLE_S}",
               f".include {ROOT / 'benches' / 'top_harness.spice'}",
@@ -179,6 +179,27 @@ def final(session, code):
 
 # ---- entry ----------------------------------------------------------------
 
+def check_extracted(netlists):
+    """The aq_core that a run reads must be the extraction of the drawn core.
+
+    A schematic aq_core holds subcircuit calls only; Magic's extraction is flat and
+    carries the wiring capacitance as plain C cards inside the subcircuit."""
+    for path in netlists:
+        inside = False
+        for line in pathlib.Path(path).read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = len(words) > 1 and words[1] == "aq_core"
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "Cc" and len(words) >= 4:
+                return
+    raise TrimError("the aq_core read here holds no extracted element: "
+                    "it is not the drawn core (run make pex, or list aq_core by its layout)")
+
+
 def workspace(name, signoff, corner, temp=None, vdd=None):
     """Run folder, model header and cell netlists, from signoff or by hand."""
     if signoff:
@@ -190,10 +211,10 @@ def workspace(name, signoff, corner, temp=None, vdd=None):
     header = workdir / "header.spice"
     subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), corner,
                     *[x for x in (temp, vdd) if x]], check=True)
-    netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
+    netlists = [EXTRACTED_CORE] + [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
     for path in netlists:
         if not path.exists():
-            raise SystemExit(f"{name}: {path} is missing (run make netlist)")
+            raise SystemExit(f"{name}: {path} is missing (run make netlist pex)")
     return workdir, header, netlists
 
 
@@ -208,6 +229,11 @@ def main(argv=None):
     workdir, header, netlists = workspace("trim", args.signoff, args.corner, args.temp, args.vdd)
     tag = os.environ.get("SIGNOFF_CORNER", "signoff") if args.signoff else workdir.name
 
+    try:
+        check_extracted(netlists)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     deck = write_deck(workdir, header, netlists)
     session = Session(deck, workdir)
     try:

@@ -4,24 +4,11 @@ arago-quad noise bench
 * ------------------------------------------------------------
 * The DDTA runs open loop with Y1 driven through the AC source from a buffered copy of
 * VCM, Y3 held on that copy, and ON and OP ending in noiseless 10 kOhm loads to it.
-* ON is read against the copy, so the figure is the DDTA's own noise. Read against
-* ground it also holds the VCM noise of aq_bias, about 30 nV/rtHz at 1 MHz, which
-* the oscillator sees at Y2 and Y4 and which is listed in the design review.
+* ON is read against the copy, so the figure is the DDTA's own noise. Its bias comes
+* from the bench, because the drawn DDTA is judged alone.
 
-* supply and enable
-VDD   VDD   0     {vdd}
-REN   VDD   EN    1k
-
-* bias and DAC at code 42
-Xbias VDD 0 EN IREF VBN VCM aq_bias
-RC6   CODE[6]  0    1k
-RC5   CODE[5]  VDD  1k
-RC4   CODE[4]  0    1k
-RC3   CODE[3]  VDD  1k
-RC2   CODE[2]  0    1k
-RC1   CODE[1]  VDD  1k
-RC0   CODE[0]  0    1k
-Xdac VDD 0 EN CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] IREF IT[7] IT[6] IT[5] IT[4] IT[3] IT[2] IT[1] IT[0] aq_dac
+.param code=42 ten=-1u
+.include core_feed.spice
 
 * open-loop DDTA
 * The copy keeps the clamp and load currents off VCM, which takes gates only.

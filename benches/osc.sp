@@ -8,7 +8,6 @@ osc bench: whole oscillator at code 64, then frequency against tail current
 * slice. Code 64 gives the function figures, codes 0, 42 and 127 the law.
 
 .param code=64 ten=1u
-.include ../cells/aq_core.spice
 .include ../cells/aq_top.spice
 .include mixer_load.spice
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}

@@ -14,6 +14,7 @@ from aq import rawfile, signal  # noqa: E402
 
 ENABLE_S = 1e-6
 MIN_AMPLITUDE_V = 0.150
+CORE_AMPLITUDE_V = 0.167
 FLAT_PCT = 2.0
 STEP_CODES = (0, 1, 15, 16, 31, 32, 63, 64, 126, 127)
 STEP_ENDS_US = (14, 19, 24, 29, 34, 39, 44, 49, 54, 59)
@@ -106,7 +107,24 @@ def startup():
     report({"t90_us": worst * 1e6})
 
 
-BENCHES = {"osc": osc, "range": range_, "step": step, "startup": startup}
+def core():
+    # The buffers' gain of about 0.9 needs this much at I and Q for the output floor.
+    final = (16e-6, 20e-6)
+    worst = 0.0
+    for code in (64, 0):
+        plot = load(f"core{code}.raw")
+        t = plot["time"]
+        for name in ("I", "Q"):
+            wave = plot[f"v({name.lower()})"]
+            if not signal.settled(t, wave, *final, CORE_AMPLITUDE_V, FLAT_PCT):
+                raise signal.MeasurementError(
+                    f"{name} at code {code} is not a sustained oscillation of "
+                    f"{CORE_AMPLITUDE_V * 1e3:.0f} mV or more at the end of the run")
+            worst = max(worst, signal.t90(t, wave, ENABLE_S, final))
+    report({"t90_us": worst * 1e6})
+
+
+BENCHES = {"osc": osc, "range": range_, "step": step, "startup": startup, "core": core}
 
 
 def main():

@@ -4,7 +4,6 @@ range bench: whole oscillator at codes 0 and 127 before trim
 * ---------------------------------------------------------------------------
 
 .param code=0 ten=1u
-.include ../cells/aq_core.spice
 .include ../cells/aq_top.spice
 .include mixer_load.spice
 .include top_harness.spice

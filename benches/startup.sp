@@ -4,7 +4,6 @@ startup bench: enable edge to settled amplitude at codes 64 and 0
 * ---------------------------------------------------------------------------
 
 .param code=64 ten=1u
-.include ../cells/aq_core.spice
 .include ../cells/aq_top.spice
 .include mixer_load.spice
 .include top_harness.spice

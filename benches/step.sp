@@ -7,7 +7,6 @@ step bench: adjacent code pairs switched in one running oscillator
 * 64, 126 and 127. The post script reads the last 3.5 us of every segment.
 
 .param ten=1u
-.include ../cells/aq_core.spice
 .include ../cells/aq_top.spice
 .include mixer_load.spice
 

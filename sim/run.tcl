@@ -20,7 +20,7 @@ if {[catch {exec tclsh sim/corners.tcl $dir/header.spice $corner {*}[lrange $arg
     exit 1
 }
 set cells {}
-foreach cell {aq_ddta aq_rc aq_bias aq_dac aq_buf} {
+foreach cell {aq_core aq_ddta aq_rc aq_bias aq_dac aq_buf} {
     if {[file exists $root/build/netlist/$cell.spice]} {
         lappend cells ".include $root/build/netlist/$cell.spice"
     }

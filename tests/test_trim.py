@@ -47,3 +47,14 @@ def test_each_code_is_simulated_once():
     _, asked = recorded_search(square_root_law(5.25e6))
     assert len(asked) == len(set(asked))
     assert len(asked) <= 8
+
+
+# ---- the core that a trim reads -------------------------------------------
+
+def test_schematic_core_is_refused(cases):
+    with pytest.raises(trim.TrimError, match="no extracted element"):
+        trim.check_extracted([cases / "core_schematic.spice"])
+
+
+def test_extracted_core_is_taken(cases):
+    trim.check_extracted([cases / "core_extracted.spice"])
