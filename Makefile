@@ -56,10 +56,11 @@ test: pytest signoff
 pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# Every configuration runs whole, even after one fails.
 signoff: netlist layout
-	signoff run signoff/aq_ddta.toml
-	signoff run signoff/aq_core.toml
-	signoff run signoff/arago_quad.toml
+	@status=0; for config in aq_ddta aq_core arago_quad; do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
 # ---- crossings, outside CI (make -j8 crossings) ---------------------------
 
@@ -81,32 +82,28 @@ plots:
 
 # ---- drawn core ------------------------------------------------------------
 
-DRAWN  := aq_ddta aq_core
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/aq_core.mag
-
-build/layout/aq_core.mag: layout/core.tcl build/netlist/aq_ddta.spice
+# The script takes 3 s, so the layout and its extraction are always redrawn.
+layout: netlist
 	@mkdir -p build/layout
 	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@grep -q "core.tcl: done" build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
 
-drc: layout netlist
+drc: layout
 	signoff run signoff/aq_ddta.toml --only drc
 	signoff run signoff/aq_core.toml --only drc
 
-lvs: layout netlist
+lvs: layout
 	signoff run signoff/aq_ddta.toml --only lvs
 	signoff run signoff/aq_core.toml --only lvs
 
-pex: build/extracted/aq_core.spice
-
-build/extracted/aq_core.spice: build/layout/aq_core.mag $(NETLIST)
+pex: layout
 	signoff extract signoff/aq_ddta.toml aq_ddta
 	signoff extract signoff/aq_core.toml aq_core
 
-layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/aq_core.gds doc/plots/core_layout.png
+layout-plot: pex
+	$(PYTHON_EXE) layout/plot.py build/extracted/aq_core.gds doc/plots/core_layout.png
 
 # ---- not built yet --------------------------------------------------------
 

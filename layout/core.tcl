@@ -561,6 +561,14 @@ proc draw_rows {rows x0} {
     set y 0.0
     set right $x0
     foreach {kind entries} $rows {
+        if {$kind eq "columns"} {
+            set tap_y [expr {$y + 1.6 + $track_pitch}]
+            lassign [place_columns $x0 [expr {$tap_y + 1.3}] $entries] row_right row_top
+            channel down [expr {$tap_y - 0.3}]
+            set y [channel up [expr {$row_top + 0.3}]]
+            set right [expr {max($right, $row_right + 2.0)}]
+            continue
+        }
         lassign [row_nets $kind $entries] up_count down_count
         set tap_y [expr {$y + 1.6 + $down_count * $track_pitch + 0.4}]
         set base [expr {$tap_y + 1.2}]
@@ -609,8 +617,9 @@ proc draw_caps {names x y} {
 
 # Slices of the input pair, unit by unit: each slice's units are dealt out
 # over the array in proportion to its size, every unit is a P and N pair in
-# alternating order, and each row ends in dummies.
-proc slice_rows {pairs per_row} {
+# alternating order, and each column ends in dummies. Units stack along
+# their width, so the drain and gate tracks stay short.
+proc slice_columns {pairs per_column} {
     global part
     set counts {}
     foreach pair $pairs {
@@ -637,11 +646,114 @@ proc slice_rows {pairs per_row} {
     set params [lindex $part([lindex $pairs 0 0]) 2]
     set model [lindex $part([lindex $pairs 0 0]) 0]
     set dummy [list dummy $model [dict get $params w] [dict get $params l] VSS]
-    set rows {}
-    for {set i 0} {$i < [llength $sequence]} {incr i $per_row} {
-        lappend rows nmos [list $dummy {*}[lrange $sequence $i [expr {$i + $per_row - 1}]] $dummy]
+    set columns {}
+    for {set i 0} {$i < [llength $sequence]} {incr i $per_column} {
+        lappend columns [list $dummy {*}[lrange $sequence $i [expr {$i + $per_column - 1}]] $dummy]
     }
-    return $rows
+    return [list columns $columns]
+}
+
+# unit nets of a column entry: source drain gate
+proc unit_nets {entry} {
+    global part
+    if {[lindex $entry 0] eq "dummy"} { return {VSS VSS VSS} }
+    lassign [lindex $part([lindex $entry 1]) 1] drain gate source
+    return [list $source $drain $gate]
+}
+
+# tracks of one column: VSS and the sources left, drains and gates right
+proc column_tracks {entries} {
+    set left {VSS}
+    set drains {}
+    set gates {}
+    foreach entry $entries {
+        lassign [unit_nets $entry] source drain gate
+        if {$source ne "VSS"} { lappend left $source }
+        if {$drain ne "VSS"} { lappend drains $drain }
+        if {$gate ne "VSS"} { lappend gates $gate }
+    }
+    return [list [concat {VSS} [lsort -unique [lrange $left 1 end]]] \
+                 [concat [lsort -unique $drains] [lsort -unique $gates]]]
+}
+
+# Columns of identical units. Each unit reaches the vertical metal2 tracks
+# beside its column on metal1 stubs; the track tops are the block's terminals.
+proc place_columns {x0 base columns} {
+    global geom terms track_pitch
+    set x $x0
+    set top $base
+    foreach entries $columns {
+        set first [lsearch -index 0 -inline $entries mos]
+        set params [lindex $::part([lindex $first 1]) 2]
+        set cell [mos_cell [lindex $::part([lindex $first 1]) 0] [dict get $params w] [dict get $params l]]
+        lassign $geom($cell) sd gates outline
+        lassign $outline bx1 by1 bx2 by2
+        set pitch [expr {$by2 - $by1 + 0.4}]
+        lassign [column_tracks $entries] left right
+
+        # tracks and tap strip
+        array unset track
+        set index 0
+        foreach net $left { set track($net) [expr {$x + 0.2 + $index * $track_pitch}]; incr index }
+        set tap_x [expr {$x + $index * $track_pitch + 0.3}]
+        set ox [expr {$tap_x + 0.42 + 0.7 - $bx1}]
+        set index 0
+        foreach net $right { set track($net) [expr {$ox + $bx2 + 0.7 + $index * $track_pitch}]; incr index }
+        set column_top [expr {$base + [llength $entries] * $pitch + 0.4}]
+
+        # units and stubs
+        array unset vias
+        set n 0
+        foreach entry $entries {
+            lassign [unit_nets $entry] source drain gate
+            set oy [expr {$base + $n * $pitch - $by1}]
+            set tag [expr {[lindex $entry 0] eq "mos" ? "[lindex $entry 1]_[lindex $entry 2]" : "dummy_[incr ::dummy_count]"}]
+            put $cell [string map {/ _} $tag] $ox $oy
+            lassign [lindex $sd 0] sx sy1 sy2
+            lassign [lindex $sd 1] dx dy1 dy2
+            lassign [bounds $gates] gx1 gy1 gx2 gy2
+            set ys [expr {$oy + ($sy1 + $sy2) / 2}]
+            set yg [expr {$oy + ($gy1 + $gy2) / 2}]
+            rect metal1 [expr {$ox + $gx1}] [expr {$yg - 0.115}] [expr {$ox + $gx2}] [expr {$yg + 0.115}]
+            rect metal1 $track($source) [expr {$ys - 0.115}] [expr {$ox + $sx}] [expr {$ys + 0.115}]
+            lappend vias($source) [list $track($source) $ys]
+            if {$drain eq "VSS"} {
+                rect metal1 [expr {$ox + $sx}] [expr {$ys - 0.115}] [expr {$ox + $dx}] [expr {$ys + 0.115}]
+                rect metal1 $track(VSS) [expr {$yg - 0.115}] [expr {$ox + $gx1}] [expr {$yg + 0.115}]
+                lappend vias(VSS) [list $track(VSS) $yg]
+            } else {
+                rect metal1 [expr {$ox + $dx}] [expr {$ys - 0.115}] $track($drain) [expr {$ys + 0.115}]
+                rect metal1 [expr {$ox + $gx2}] [expr {$yg - 0.115}] $track($gate) [expr {$yg + 0.115}]
+                lappend vias($drain) [list $track($drain) $ys]
+                lappend vias($gate) [list $track($gate) $yg]
+            }
+            set top [expr {max($top, $oy + $by2)}]
+            incr n
+        }
+        foreach net [array names vias] {
+            set ys {}
+            foreach via $vias($net) { lassign $via vx vy; cut via1 $vx $vy 0.37; lappend ys $vy }
+            set tx $track($net)
+            rect metal2 [expr {$tx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$tx + 0.2}] [expr {$column_top + 0.2}]
+            cut via1 $tx $column_top 0.37
+            lappend terms [list $net $tx $column_top up]
+        }
+
+        # substrate tap beside the units, tied at its foot
+        set tap_y1 [expr {$base - 1.0}]
+        rect psubdiff $tap_x $tap_y1 [expr {$tap_x + 0.42}] $column_top
+        rect psubdiffcont [expr {$tap_x + 0.125}] [expr {$tap_y1 + 0.2}] [expr {$tap_x + 0.295}] [expr {$column_top - 0.2}]
+        rect locali [expr {$tap_x + 0.04}] [expr {$tap_y1 + 0.1}] [expr {$tap_x + 0.38}] [expr {$column_top - 0.1}]
+        set foot [expr {$tap_y1 + 0.4}]
+        set mid [expr {$tap_x + 0.21}]
+        rect viali [expr {$mid - 0.125}] [expr {$foot - 0.125}] [expr {$mid + 0.125}] [expr {$foot + 0.125}]
+        rect metal1 [expr {$mid - 0.2}] [expr {$foot - 0.2}] [expr {$mid + 0.2}] [expr {$foot + 0.2}]
+        lappend terms [list VSS $mid $foot down]
+
+        set top [expr {max($top, $column_top + 0.4)}]
+        set x [expr {$track([lindex $right end]) + 0.2 + 1.5}]
+    }
+    return [list [expr {$x - 1.5}] $top]
 }
 
 proc draw_ddta {rows caps} {
@@ -676,10 +788,10 @@ proc draw_ddta {rows caps} {
 set nfet_dummy {dummy sky130_fd_pr__nfet_01v8 2 1 VSS}
 set pfet_dummy {dummy sky130_fd_pr__pfet_01v8_lvt 2 0.5 VDD}
 
-set ddta_rows [slice_rows {
+set ddta_rows [slice_columns {
     {Xota/XMP0 Xota/XMN0} {Xota/XMP1 Xota/XMN1} {Xota/XMP2 Xota/XMN2} {Xota/XMP3 Xota/XMN3}
     {Xota/XMP4 Xota/XMN4} {Xota/XMP5 Xota/XMN5} {Xota/XMP6 Xota/XMN6} {Xota/XMP7 Xota/XMN7}
-} 32]
+} 40]
 
 # adder pairs and tails common-centroid, mirrors between dummies
 lappend ddta_rows nmos [list $nfet_dummy \
