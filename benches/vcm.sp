@@ -1,0 +1,77 @@
+vcm bench: VCM ripple in the running oscillator and VCM noise at 1 MHz
+* ---------------------------------------------------------------------------
+* vcm.sp : VCM ripple at code 127 and noise at 1 MHz
+* ---------------------------------------------------------------------------
+
+.param code=127 ten=1u
+.include ../cells/aq_core.spice
+.include ../cells/aq_top.spice
+.include mixer_load.spice
+.include top_harness.spice
+
+* ---------------------------------------------------------------------------
+* noise copy: aq_bias with the DDTA's VCM inputs as its load
+* ---------------------------------------------------------------------------
+* The copy's DAC runs at code 127 like the macro. Y1 and Y3 are held by a
+* bench source that is set to the copy's own VCM before the noise run, so the
+* OTA sits balanced as it does in the oscillator.
+Vsupply_copy  vdd_copy   0         {vdd}
+Renable_copy  vdd_copy   en_copy   1k
+Rcode_copy    vdd_copy   code_copy 1k
+
+Xbias_copy vdd_copy 0 en_copy iref_copy vbn_copy vcm_copy aq_bias
+Xdac_copy  vdd_copy 0 en_copy code_copy code_copy code_copy code_copy code_copy code_copy code_copy
++          iref_copy it7 it6 it5 it4 it3 it2 it1 it0 aq_dac
+Xddta_copy vdd_copy 0 en_copy y1_copy vcm_copy y3_copy vcm_copy vbn_copy it7 it6 it5 it4 it3 it2 it1 it0
++          w_copy op_copy on_copy aq_ddta
+Cwire_copy vcm_copy 0 40f
+
+Vhold      hold      0         DC 1.0 AC 1
+Rhold_y1   hold      y1_copy   1k   noisy=0
+Rhold_y3   hold      y3_copy   1k   noisy=0
+Rload_on   on_copy   hold      10k  noisy=0
+Rload_op   op_copy   hold      10k  noisy=0
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------------------
+* noise at 1 MHz
+* ---------------------------------------------------------------------------
+* The macro's enable is still low at the operating point, so only the copy
+* is biased. A copy stuck at zero current would read as quiet, so its level
+* is checked before the figure is printed.
+op
+let vcm_copy_level = v(vcm_copy)
+let copy_supply_ua = -1e6 * i(vsupply_copy)
+echo "noise copy: VCM $&vcm_copy_level V, supply $&copy_supply_ua uA"
+alter vhold dc = vcm_copy_level
+op
+let vcm_copy_level = v(vcm_copy)
+let copy_offset_mv = 1e3 * (v(w_copy) - v(vcm_copy))
+echo "noise copy after hold: VCM $&vcm_copy_level V, W - VCM $&copy_offset_mv mV"
+set copy_level = "$&vcm_copy_level"
+noise v(vcm_copy) vhold lin 1 1meg 1meg 1
+setplot noise1
+let noise_1mhz_nv = onoise_spectrum * 1e9
+if $copy_level < 0.5
+  echo "noise copy is off, noise_1mhz_nv not printed"
+else
+  echo "noise_1mhz_nv = $&noise_1mhz_nv"
+end
+
+* ---------------------------------------------------------------------------
+* ripple at code 127
+* ---------------------------------------------------------------------------
+save v(xtop.vcm) v(iout)
+tran 1n 24u 0 2n
+write vcm127.raw v(xtop.vcm) v(iout)
+meas tran vcm_top max v(xtop.vcm) from=14u to=24u
+meas tran vcm_bottom min v(xtop.vcm) from=14u to=24u
+meas tran vcm_v avg v(xtop.vcm) from=14u to=24u
+let ripple_mv = 500 * (vcm_top - vcm_bottom)
+echo "vcm_v = $&vcm_v"
+echo "ripple_mv = $&ripple_mv"
+.endc
+
+.end
