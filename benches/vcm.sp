@@ -40,16 +40,15 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * The macro's enable is still low at the operating point, so only the copy
 * is biased. A copy stuck at zero current would read as quiet, so its level
-* is checked before the figure is printed.
+* is checked before the figure is printed. Only the follower holds VCM up
+* against its 10 kOhm sink, so 0.5 V means at least 50 uA in the follower.
+op
+let vcm_copy_level = v(vcm_copy)
+alter vhold dc = vcm_copy_level
 op
 let vcm_copy_level = v(vcm_copy)
 let copy_supply_ua = -1e6 * i(vsupply_copy)
 echo "noise copy: VCM $&vcm_copy_level V, supply $&copy_supply_ua uA"
-alter vhold dc = vcm_copy_level
-op
-let vcm_copy_level = v(vcm_copy)
-let copy_offset_mv = 1e3 * (v(w_copy) - v(vcm_copy))
-echo "noise copy after hold: VCM $&vcm_copy_level V, W - VCM $&copy_offset_mv mV"
 set copy_level = "$&vcm_copy_level"
 noise v(vcm_copy) vhold lin 1 1meg 1meg 1
 setplot noise1
@@ -59,18 +58,31 @@ if $copy_level < 0.5
 else
   echo "noise_1mhz_nv = $&noise_1mhz_nv"
 end
+setplot const
 
 * ---------------------------------------------------------------------------
 * ripple at code 127
 * ---------------------------------------------------------------------------
+* The copy is switched off for the transient. The f0 component of VCM is
+* taken over 30 whole cycles of IOUT from 6 us, so the slow settling of VCM
+* does not count as ripple.
+alter vsupply_copy dc = 0
 save v(xtop.vcm) v(iout)
-tran 1n 24u 0 2n
-write vcm127.raw v(xtop.vcm) v(iout)
-meas tran vcm_top max v(xtop.vcm) from=14u to=24u
-meas tran vcm_bottom min v(xtop.vcm) from=14u to=24u
-meas tran vcm_v avg v(xtop.vcm) from=14u to=24u
-let ripple_mv = 500 * (vcm_top - vcm_bottom)
-echo "vcm_v = $&vcm_v"
+tran 1n 10.5u 0 2n
+meas tran iout_mid avg v(iout) from=6u to=10u
+meas tran cycle_start when v(iout)=iout_mid rise=1 td=6u
+meas tran cycle_end when v(iout)=iout_mid rise=31 td=6u
+meas tran vcm_v avg v(xtop.vcm) from=cycle_start to=cycle_end
+let period = (cycle_end - cycle_start) / 30
+let phase = 2 * pi * (time - cycle_start) / period
+let vcm_cos = v(xtop.vcm) * cos(phase)
+let vcm_sin = v(xtop.vcm) * sin(phase)
+meas tran cos_sum integ vcm_cos from=cycle_start to=cycle_end
+meas tran sin_sum integ vcm_sin from=cycle_start to=cycle_end
+let span = cycle_end - cycle_start
+let ripple_mv = 2e3 * sqrt(cos_sum^2 + sin_sum^2) / span
+let f0_mhz = 1e-6 / period
+echo "running macro: f0 $&f0_mhz MHz, VCM $&vcm_v V"
 echo "ripple_mv = $&ripple_mv"
 .endc
 

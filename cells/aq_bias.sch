@@ -169,165 +169,164 @@ C {lab_pin.sym} 1080 570 0 0 {name=l68 sig_type=std_logic lab=VSS}
 N 1080 520 1120 520 {lab=VSS}
 C {lab_pin.sym} 1120 520 0 0 {name=l69 sig_type=std_logic lab=VSS}
 T {minimum size} 1090 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 520 0 0 {name=MD6 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1}
-N 1400 490 1400 470 {lab=settle}
-C {lab_pin.sym} 1400 470 0 0 {name=l70 sig_type=std_logic lab=settle}
-N 1360 520 1340 520 {lab=en_n}
-C {lab_pin.sym} 1340 520 0 0 {name=l71 sig_type=std_logic lab=en_n}
-N 1400 550 1400 570 {lab=VSS}
-C {lab_pin.sym} 1400 570 0 0 {name=l72 sig_type=std_logic lab=VSS}
-N 1400 520 1440 520 {lab=VSS}
-C {lab_pin.sym} 1440 520 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {minimum size} 1410 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=M5 model=pfet_01v8_lvt spiceprefix=X W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4}
-N 1720 550 1720 570 {lab=IREF}
-C {lab_pin.sym} 1720 570 0 0 {name=l74 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=M5 model=pfet_01v8_lvt spiceprefix=X W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4}
+N 1400 550 1400 570 {lab=IREF}
+C {lab_pin.sym} 1400 570 0 0 {name=l70 sig_type=std_logic lab=IREF}
+N 1360 520 1340 520 {lab=gate_p}
+C {lab_pin.sym} 1340 520 0 0 {name=l71 sig_type=std_logic lab=gate_p}
+N 1400 490 1400 470 {lab=VDD}
+C {lab_pin.sym} 1400 470 0 0 {name=l72 sig_type=std_logic lab=VDD}
+N 1400 520 1440 520 {lab=VDD}
+C {lab_pin.sym} 1440 520 0 0 {name=l73 sig_type=std_logic lab=VDD}
+T {8 uA into the DAC diode} 1410 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5}
+N 1720 550 1720 570 {lab=VBN}
+C {lab_pin.sym} 1720 570 0 0 {name=l74 sig_type=std_logic lab=VBN}
 N 1680 520 1660 520 {lab=gate_p}
 C {lab_pin.sym} 1660 520 0 0 {name=l75 sig_type=std_logic lab=gate_p}
 N 1720 490 1720 470 {lab=VDD}
 C {lab_pin.sym} 1720 470 0 0 {name=l76 sig_type=std_logic lab=VDD}
 N 1720 520 1760 520 {lab=VDD}
 C {lab_pin.sym} 1760 520 0 0 {name=l77 sig_type=std_logic lab=VDD}
-T {8 uA into the DAC diode} 1730 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 780 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5}
-N 120 810 120 830 {lab=VBN}
-C {lab_pin.sym} 120 830 0 0 {name=l78 sig_type=std_logic lab=VBN}
-N 80 780 60 780 {lab=gate_p}
-C {lab_pin.sym} 60 780 0 0 {name=l79 sig_type=std_logic lab=gate_p}
-N 120 750 120 730 {lab=VDD}
-C {lab_pin.sym} 120 730 0 0 {name=l80 sig_type=std_logic lab=VDD}
-N 120 780 160 780 {lab=VDD}
-C {lab_pin.sym} 160 780 0 0 {name=l81 sig_type=std_logic lab=VDD}
-T {10 uA for VBN} 130 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M7 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
-N 440 750 440 730 {lab=VBN}
-C {lab_pin.sym} 440 730 0 0 {name=l82 sig_type=std_logic lab=VBN}
-N 400 780 380 780 {lab=VBN}
-C {lab_pin.sym} 380 780 0 0 {name=l83 sig_type=std_logic lab=VBN}
-N 440 810 440 830 {lab=VSS}
-C {lab_pin.sym} 440 830 0 0 {name=l84 sig_type=std_logic lab=VSS}
-N 440 780 480 780 {lab=VSS}
-C {lab_pin.sym} 480 780 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {VBN reference device, 10 uA} 450 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 780 0 0 {name=M8 model=pfet_01v8_lvt spiceprefix=X W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8}
-N 760 810 760 830 {lab=ref_top}
-C {lab_pin.sym} 760 830 0 0 {name=l86 sig_type=std_logic lab=ref_top}
-N 720 780 700 780 {lab=gate_p}
-C {lab_pin.sym} 700 780 0 0 {name=l87 sig_type=std_logic lab=gate_p}
-N 760 750 760 730 {lab=VDD}
-C {lab_pin.sym} 760 730 0 0 {name=l88 sig_type=std_logic lab=VDD}
-N 760 780 800 780 {lab=VDD}
-C {lab_pin.sym} 800 780 0 0 {name=l89 sig_type=std_logic lab=VDD}
-T {16 uA} 770 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1060 780 0 0 {name=MR model=nfet_03v3_nvt spiceprefix=X W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
-N 1080 750 1080 730 {lab=ref_top}
-C {lab_pin.sym} 1080 730 0 0 {name=l90 sig_type=std_logic lab=ref_top}
-N 1040 780 1020 780 {lab=ref_top}
-C {lab_pin.sym} 1020 780 0 0 {name=l91 sig_type=std_logic lab=ref_top}
-N 1080 810 1080 830 {lab=ref_mid}
-C {lab_pin.sym} 1080 830 0 0 {name=l92 sig_type=std_logic lab=ref_mid}
-N 1080 780 1120 780 {lab=VSS}
-C {lab_pin.sym} 1120 780 0 0 {name=l93 sig_type=std_logic lab=VSS}
-T {one follower unit at one sixth of its current} 1090 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 780 0 0 {name=R2 model=res_high_po spiceprefix=X W=1.41 L=44 mult=1}
-N 1380 750 1380 730 {lab=ref_mid}
-C {lab_pin.sym} 1380 730 0 0 {name=l94 sig_type=std_logic lab=ref_mid}
-N 1380 810 1380 830 {lab=vcm_diode}
-C {lab_pin.sym} 1380 830 0 0 {name=l95 sig_type=std_logic lab=vcm_diode}
-N 1360 780 1340 780 {lab=VSS}
-C {lab_pin.sym} 1340 780 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {about 10.4 kOhm, with XM9 sets ref_mid near 1.0 V} 1410 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 780 0 0 {name=M9 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4}
-N 1720 750 1720 730 {lab=vcm_diode}
-C {lab_pin.sym} 1720 730 0 0 {name=l97 sig_type=std_logic lab=vcm_diode}
-N 1680 780 1660 780 {lab=vcm_diode}
-C {lab_pin.sym} 1660 780 0 0 {name=l98 sig_type=std_logic lab=vcm_diode}
-N 1720 810 1720 830 {lab=VSS}
-C {lab_pin.sym} 1720 830 0 0 {name=l99 sig_type=std_logic lab=VSS}
-N 1720 780 1760 780 {lab=VSS}
-C {lab_pin.sym} 1760 780 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {Vth share of ref_mid} 1730 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RF model=res_high_po spiceprefix=X W=0.35 L=1000 mult=1}
-N 100 1010 100 990 {lab=ref_top}
-C {lab_pin.sym} 100 990 0 0 {name=l101 sig_type=std_logic lab=ref_top}
-N 100 1070 100 1090 {lab=vcm_gate}
-C {lab_pin.sym} 100 1090 0 0 {name=l102 sig_type=std_logic lab=vcm_gate}
-N 80 1040 60 1040 {lab=VSS}
-C {lab_pin.sym} 60 1040 0 0 {name=l103 sig_type=std_logic lab=VSS}
-T {about 0.93 MOhm, pole near 34 kHz} 130 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1040 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=50 L=50 MF=1}
+T {10 uA for VBN} 1730 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 780 0 0 {name=M7 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 120 750 120 730 {lab=VBN}
+C {lab_pin.sym} 120 730 0 0 {name=l78 sig_type=std_logic lab=VBN}
+N 80 780 60 780 {lab=VBN}
+C {lab_pin.sym} 60 780 0 0 {name=l79 sig_type=std_logic lab=VBN}
+N 120 810 120 830 {lab=VSS}
+C {lab_pin.sym} 120 830 0 0 {name=l80 sig_type=std_logic lab=VSS}
+N 120 780 160 780 {lab=VSS}
+C {lab_pin.sym} 160 780 0 0 {name=l81 sig_type=std_logic lab=VSS}
+T {VBN reference device, 10 uA} 130 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 780 0 0 {name=MS model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 440 810 440 830 {lab=string_top}
+C {lab_pin.sym} 440 830 0 0 {name=l82 sig_type=std_logic lab=string_top}
+N 400 780 380 780 {lab=en_n}
+C {lab_pin.sym} 380 780 0 0 {name=l83 sig_type=std_logic lab=en_n}
+N 440 750 440 730 {lab=VDD}
+C {lab_pin.sym} 440 730 0 0 {name=l84 sig_type=std_logic lab=VDD}
+N 440 780 480 780 {lab=VDD}
+C {lab_pin.sym} 480 780 0 0 {name=l85 sig_type=std_logic lab=VDD}
+T {string switch} 450 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 740 780 0 0 {name=R2 model=res_high_po spiceprefix=X W=1.41 L=262 mult=1}
+N 740 750 740 730 {lab=string_top}
+C {lab_pin.sym} 740 730 0 0 {name=l86 sig_type=std_logic lab=string_top}
+N 740 810 740 830 {lab=vcm_gate}
+C {lab_pin.sym} 740 830 0 0 {name=l87 sig_type=std_logic lab=vcm_gate}
+N 720 780 700 780 {lab=VSS}
+C {lab_pin.sym} 700 780 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {about 68 kOhm, 9 uA at tt} 770 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 780 0 0 {name=CF0 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1060 750 1060 730 {lab=vcm_gate}
+C {lab_pin.sym} 1060 730 0 0 {name=l89 sig_type=std_logic lab=vcm_gate}
+N 1060 810 1060 830 {lab=VSS}
+C {lab_pin.sym} 1060 830 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {filter, ten units, 19 pF in all} 1090 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 780 0 0 {name=CF1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1380 750 1380 730 {lab=vcm_gate}
+C {lab_pin.sym} 1380 730 0 0 {name=l91 sig_type=std_logic lab=vcm_gate}
+N 1380 810 1380 830 {lab=VSS}
+C {lab_pin.sym} 1380 830 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 780 0 0 {name=CF2 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1700 750 1700 730 {lab=vcm_gate}
+C {lab_pin.sym} 1700 730 0 0 {name=l93 sig_type=std_logic lab=vcm_gate}
+N 1700 810 1700 830 {lab=VSS}
+C {lab_pin.sym} 1700 830 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1040 0 0 {name=CF3 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 100 1010 100 990 {lab=vcm_gate}
+C {lab_pin.sym} 100 990 0 0 {name=l95 sig_type=std_logic lab=vcm_gate}
+N 100 1070 100 1090 {lab=VSS}
+C {lab_pin.sym} 100 1090 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1040 0 0 {name=CF4 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
 N 420 1010 420 990 {lab=vcm_gate}
-C {lab_pin.sym} 420 990 0 0 {name=l104 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 420 990 0 0 {name=l97 sig_type=std_logic lab=vcm_gate}
 N 420 1070 420 1090 {lab=VSS}
-C {lab_pin.sym} 420 1090 0 0 {name=l105 sig_type=std_logic lab=VSS}
-T {5 pF} 450 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1040 0 0 {name=MB model=pfet_01v8_lvt spiceprefix=X W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
-N 760 1070 760 1090 {lab=vcm_gate}
-C {lab_pin.sym} 760 1090 0 0 {name=l106 sig_type=std_logic lab=vcm_gate}
-N 720 1040 700 1040 {lab=settle}
-C {lab_pin.sym} 700 1040 0 0 {name=l107 sig_type=std_logic lab=settle}
-N 760 1010 760 990 {lab=ref_top}
-C {lab_pin.sym} 760 990 0 0 {name=l108 sig_type=std_logic lab=ref_top}
-N 760 1040 800 1040 {lab=ref_top}
-C {lab_pin.sym} 800 1040 0 0 {name=l109 sig_type=std_logic lab=ref_top}
-T {bypass, own well on ref_top to keep it strong, off once settle passes about 0.7 V} 770 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1040 0 0 {name=MT model=pfet_01v8_lvt spiceprefix=X W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
-N 1080 1070 1080 1090 {lab=settle}
-C {lab_pin.sym} 1080 1090 0 0 {name=l110 sig_type=std_logic lab=settle}
-N 1040 1040 1020 1040 {lab=gate_p}
-C {lab_pin.sym} 1020 1040 0 0 {name=l111 sig_type=std_logic lab=gate_p}
-N 1080 1010 1080 990 {lab=VDD}
-C {lab_pin.sym} 1080 990 0 0 {name=l112 sig_type=std_logic lab=VDD}
-N 1080 1040 1120 1040 {lab=VDD}
-C {lab_pin.sym} 1120 1040 0 0 {name=l113 sig_type=std_logic lab=VDD}
-T {one bias unit, 2 uA} 1090 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1040 0 0 {name=CT model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-N 1380 1010 1380 990 {lab=settle}
-C {lab_pin.sym} 1380 990 0 0 {name=l114 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 420 1090 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1040 0 0 {name=CF5 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 740 1010 740 990 {lab=vcm_gate}
+C {lab_pin.sym} 740 990 0 0 {name=l99 sig_type=std_logic lab=vcm_gate}
+N 740 1070 740 1090 {lab=VSS}
+C {lab_pin.sym} 740 1090 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1040 0 0 {name=CF6 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1060 1010 1060 990 {lab=vcm_gate}
+C {lab_pin.sym} 1060 990 0 0 {name=l101 sig_type=std_logic lab=vcm_gate}
+N 1060 1070 1060 1090 {lab=VSS}
+C {lab_pin.sym} 1060 1090 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1040 0 0 {name=CF7 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1380 1010 1380 990 {lab=vcm_gate}
+C {lab_pin.sym} 1380 990 0 0 {name=l103 sig_type=std_logic lab=vcm_gate}
 N 1380 1070 1380 1090 {lab=VSS}
-C {lab_pin.sym} 1380 1090 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {4 pF, bypass open about 1.5 us after the bias starts} 1410 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1040 0 0 {name=MFS model=pfet_01v8 spiceprefix=X W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1}
-N 1720 1070 1720 1090 {lab=follower_supply}
-C {lab_pin.sym} 1720 1090 0 0 {name=l116 sig_type=std_logic lab=follower_supply}
-N 1680 1040 1660 1040 {lab=en_n}
-C {lab_pin.sym} 1660 1040 0 0 {name=l117 sig_type=std_logic lab=en_n}
-N 1720 1010 1720 990 {lab=VDD}
-C {lab_pin.sym} 1720 990 0 0 {name=l118 sig_type=std_logic lab=VDD}
-N 1720 1040 1760 1040 {lab=VDD}
-C {lab_pin.sym} 1760 1040 0 0 {name=l119 sig_type=std_logic lab=VDD}
-T {supply switch, a native follower leaks with its gate low} 1730 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 100 1300 0 0 {name=MFB model=nfet_03v3_nvt spiceprefix=X W=48 L=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 mult=1}
-N 120 1270 120 1250 {lab=follower_supply}
-C {lab_pin.sym} 120 1250 0 0 {name=l120 sig_type=std_logic lab=follower_supply}
-N 80 1300 60 1300 {lab=vcm_gate}
-C {lab_pin.sym} 60 1300 0 0 {name=l121 sig_type=std_logic lab=vcm_gate}
-N 120 1330 120 1350 {lab=follower_drain}
-C {lab_pin.sym} 120 1350 0 0 {name=l122 sig_type=std_logic lab=follower_drain}
-N 120 1300 160 1300 {lab=VSS}
-C {lab_pin.sym} 160 1300 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {drain bootstrap, holds the follower Vds near the replica Vds} 130 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 420 1300 0 0 {name=MF model=nfet_03v3_nvt spiceprefix=X W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=6}
-N 440 1270 440 1250 {lab=follower_drain}
-C {lab_pin.sym} 440 1250 0 0 {name=l124 sig_type=std_logic lab=follower_drain}
+C {lab_pin.sym} 1380 1090 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1040 0 0 {name=CF8 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1700 1010 1700 990 {lab=vcm_gate}
+C {lab_pin.sym} 1700 990 0 0 {name=l105 sig_type=std_logic lab=vcm_gate}
+N 1700 1070 1700 1090 {lab=VSS}
+C {lab_pin.sym} 1700 1090 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=CF9 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 100 1270 100 1250 {lab=vcm_gate}
+C {lab_pin.sym} 100 1250 0 0 {name=l107 sig_type=std_logic lab=vcm_gate}
+N 100 1330 100 1350 {lab=VSS}
+C {lab_pin.sym} 100 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 420 1300 0 0 {name=MR model=nfet_03v3_nvt spiceprefix=X W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
+N 440 1270 440 1250 {lab=vcm_gate}
+C {lab_pin.sym} 440 1250 0 0 {name=l109 sig_type=std_logic lab=vcm_gate}
 N 400 1300 380 1300 {lab=vcm_gate}
-C {lab_pin.sym} 380 1300 0 0 {name=l125 sig_type=std_logic lab=vcm_gate}
-N 440 1330 440 1350 {lab=VCM}
-C {lab_pin.sym} 440 1350 0 0 {name=l126 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 380 1300 0 0 {name=l110 sig_type=std_logic lab=vcm_gate}
+N 440 1330 440 1350 {lab=ref_mid}
+C {lab_pin.sym} 440 1350 0 0 {name=l111 sig_type=std_logic lab=ref_mid}
 N 440 1300 480 1300 {lab=VSS}
-C {lab_pin.sym} 480 1300 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {six replica units, about 3 mS at 95 uA} 450 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 740 1300 0 0 {name=RT model=res_high_po spiceprefix=X W=1.41 L=45 mult=1}
-N 740 1270 740 1250 {lab=VCM}
-C {lab_pin.sym} 740 1250 0 0 {name=l128 sig_type=std_logic lab=VCM}
-N 740 1330 740 1350 {lab=VSS}
-C {lab_pin.sym} 740 1350 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 1300 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {one follower unit} 450 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 740 1300 0 0 {name=R3 model=res_high_po spiceprefix=X W=1.41 L=190 mult=1}
+N 740 1270 740 1250 {lab=ref_mid}
+C {lab_pin.sym} 740 1250 0 0 {name=l113 sig_type=std_logic lab=ref_mid}
+N 740 1330 740 1350 {lab=vcm_diode}
+C {lab_pin.sym} 740 1350 0 0 {name=l114 sig_type=std_logic lab=vcm_diode}
 N 720 1300 700 1300 {lab=VSS}
-C {lab_pin.sym} 700 1300 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {about 10.6 kOhm, 95 uA at 1.0 V} 770 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1300 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
-N 1060 1270 1060 1250 {lab=VCM}
-C {lab_pin.sym} 1060 1250 0 0 {name=l131 sig_type=std_logic lab=VCM}
-N 1060 1330 1060 1350 {lab=VSS}
-C {lab_pin.sym} 1060 1350 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {local decoupling} 1090 1340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 1300 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {about 49 kOhm} 770 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1300 0 0 {name=M9 model=nfet_01v8 spiceprefix=X W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
+N 1080 1270 1080 1250 {lab=vcm_diode}
+C {lab_pin.sym} 1080 1250 0 0 {name=l116 sig_type=std_logic lab=vcm_diode}
+N 1040 1300 1020 1300 {lab=vcm_diode}
+C {lab_pin.sym} 1020 1300 0 0 {name=l117 sig_type=std_logic lab=vcm_diode}
+N 1080 1330 1080 1350 {lab=VSS}
+C {lab_pin.sym} 1080 1350 0 0 {name=l118 sig_type=std_logic lab=VSS}
+N 1080 1300 1120 1300 {lab=VSS}
+C {lab_pin.sym} 1120 1300 0 0 {name=l119 sig_type=std_logic lab=VSS}
+T {threshold share of VCM, large for low 1/f noise} 1090 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1300 0 0 {name=MFS model=pfet_01v8 spiceprefix=X W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1}
+N 1400 1330 1400 1350 {lab=follower_drain}
+C {lab_pin.sym} 1400 1350 0 0 {name=l120 sig_type=std_logic lab=follower_drain}
+N 1360 1300 1340 1300 {lab=en_n}
+C {lab_pin.sym} 1340 1300 0 0 {name=l121 sig_type=std_logic lab=en_n}
+N 1400 1270 1400 1250 {lab=VDD}
+C {lab_pin.sym} 1400 1250 0 0 {name=l122 sig_type=std_logic lab=VDD}
+N 1400 1300 1440 1300 {lab=VDD}
+C {lab_pin.sym} 1440 1300 0 0 {name=l123 sig_type=std_logic lab=VDD}
+T {supply switch, the native follower conducts with its gate at VSS} 1410 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1700 1300 0 0 {name=MF model=nfet_03v3_nvt spiceprefix=X W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=12}
+N 1720 1270 1720 1250 {lab=follower_drain}
+C {lab_pin.sym} 1720 1250 0 0 {name=l124 sig_type=std_logic lab=follower_drain}
+N 1680 1300 1660 1300 {lab=vcm_gate}
+C {lab_pin.sym} 1660 1300 0 0 {name=l125 sig_type=std_logic lab=vcm_gate}
+N 1720 1330 1720 1350 {lab=VCM}
+C {lab_pin.sym} 1720 1350 0 0 {name=l126 sig_type=std_logic lab=VCM}
+N 1720 1300 1760 1300 {lab=VSS}
+C {lab_pin.sym} 1760 1300 0 0 {name=l127 sig_type=std_logic lab=VSS}
+T {twelve replica units, about 2.5 mS at 110 uA} 1730 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1560 0 0 {name=RT model=res_high_po spiceprefix=X W=1.41 L=42 mult=1}
+N 100 1530 100 1510 {lab=VCM}
+C {lab_pin.sym} 100 1510 0 0 {name=l128 sig_type=std_logic lab=VCM}
+N 100 1590 100 1610 {lab=VSS}
+C {lab_pin.sym} 100 1610 0 0 {name=l129 sig_type=std_logic lab=VSS}
+N 80 1560 60 1560 {lab=VSS}
+C {lab_pin.sym} 60 1560 0 0 {name=l130 sig_type=std_logic lab=VSS}
+T {about 10 kOhm, 110 uA at tt} 130 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1560 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 420 1530 420 1510 {lab=VCM}
+C {lab_pin.sym} 420 1510 0 0 {name=l131 sig_type=std_logic lab=VCM}
+N 420 1590 420 1610 {lab=VSS}
+C {lab_pin.sym} 420 1610 0 0 {name=l132 sig_type=std_logic lab=VSS}
+T {local decoupling} 450 1600 0 0 0.15 0.15 {}

@@ -52,8 +52,6 @@ XMD3 VBN en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12
 XMD4 VCM en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size
 XMD5 vcm_gate en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum size
-XMD6 settle en_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * IREF and VBN
@@ -66,47 +64,43 @@ XM6 VBN gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 
 XM7 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------
-* VCM reference
+* VCM divider and filter
 * ------------------------------------------------------------
-* XMR is one unit of the follower at the same current density and source
-* voltage, so its drop cancels the follower drop and VCM lands on ref_mid.
-* 16 uA
-XM8 ref_top gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
-* one follower unit at one sixth of its current
-XMR ref_top ref_top ref_mid VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 10.4 kOhm, with XM9 sets ref_mid near 1.0 V
-XR2 ref_mid vcm_diode VSS sky130_fd_pr__res_high_po W=1.41 L=44
-* Vth share of ref_mid
-XM9 vcm_diode vcm_diode VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-
-* ------------------------------------------------------------
-* VCM filter
-* ------------------------------------------------------------
-* The filter corner sits near 30 kHz for the noise at 1 MHz. Until settle
-* has ramped up, XMB shorts the filter resistor so that the reference
-* current charges XCF in well under the 2 us start-up budget.
-* about 0.93 MOhm, pole near 34 kHz
-XRF ref_top vcm_gate VSS sky130_fd_pr__res_high_po W=0.35 L=1000
-* 5 pF
-XCF vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-* bypass, own well on ref_top to keep it strong, off once settle passes about 0.7 V
-XMB vcm_gate settle ref_top ref_top sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one bias unit, 2 uA
-XMT settle gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 4 pF, bypass open about 1.5 us after the bias starts
-XCT settle VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+* XMR is one unit of the follower at its current density and source voltage,
+* so its drop cancels the follower drop and VCM lands near ref_mid. The diode
+* takes part of the level off the supply. The divider sees about 33 kOhm at
+* vcm_gate, so XCF sets a pole near 0.25 MHz and a time constant of 0.6 us.
+* string switch
+XMS string_top en_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 68 kOhm, 9 uA at tt
+XR2 string_top vcm_gate VSS sky130_fd_pr__res_high_po W=1.41 L=262
+* filter, ten units, 19 pF in all
+XCF0 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF1 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF2 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF3 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF4 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF5 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF6 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF7 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF8 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF9 vcm_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* one follower unit
+XMR vcm_gate vcm_gate ref_mid VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* about 49 kOhm
+XR3 ref_mid vcm_diode VSS sky130_fd_pr__res_high_po W=1.41 L=190
+* threshold share of VCM, large for low 1/f noise
+XM9 vcm_diode vcm_diode VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------
 * VCM follower
 * ------------------------------------------------------------
-* supply switch, a native follower leaks with its gate low
-XMFS follower_supply en_n VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* drain bootstrap, holds the follower Vds near the replica Vds
-XMFB follower_supply vcm_gate follower_drain VSS sky130_fd_pr__nfet_03v3_nvt W=48 L=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* six replica units, about 3 mS at 95 uA
-XMF follower_drain vcm_gate VCM VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6
-* about 10.6 kOhm, 95 uA at 1.0 V
-XRT VCM VSS VSS sky130_fd_pr__res_high_po W=1.41 L=45
+* supply switch, the native follower conducts with its gate at VSS
+XMFS follower_drain en_n VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* twelve replica units, about 2.5 mS at 110 uA
+XMF follower_drain vcm_gate VCM VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12
+* about 10 kOhm, 110 uA at tt
+XRT VCM VSS VSS sky130_fd_pr__res_high_po W=1.41 L=42
 * local decoupling
 XC1 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
