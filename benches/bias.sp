@@ -76,6 +76,15 @@ if iref_ramp < iref_edge
 end
 let supply_ua = -1e6 * supply
 echo "bias point: IREF $&iref_edge A, VBN $&vbn V, VCM $&vcm V, supply $&supply_ua uA"
+
+* settling after the enable edge, within 1%
+let iref_near = 0.99 * iref_edge
+let vcm_near = 0.99 * vcm
+meas tran iref_settled when i(vmeter_edge)=$&iref_near cross=last
+meas tran vcm_settled when v(vcm_edge)=$&vcm_near cross=last
+let iref_settle_us = 1e6 * iref_settled - 1
+let vcm_settle_us = 1e6 * vcm_settled - 1
+echo "settled after enable: IREF $&iref_settle_us us, VCM $&vcm_settle_us us"
 echo "startup_iref_ua = $&startup"
 
 * ------------------------------------------------------------

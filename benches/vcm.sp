@@ -51,7 +51,6 @@ let copy_supply_ua = -1e6 * i(vsupply_copy)
 echo "noise copy: VCM $&vcm_copy_level V, supply $&copy_supply_ua uA"
 set copy_level = "$&vcm_copy_level"
 noise v(vcm_copy) vhold lin 1 1meg 1meg 1
-setplot noise1
 let noise_1mhz_nv = onoise_spectrum * 1e9
 if $copy_level < 0.5
   echo "noise copy is off, noise_1mhz_nv not printed"
