@@ -4,33 +4,24 @@ vcm bench: VCM ripple in the running oscillator and VCM noise at 1 MHz
 * ---------------------------------------------------------------------------
 
 .param code=127 ten=1u
-.include ../cells/aq_core.spice
 .include ../cells/aq_top.spice
 .include mixer_load.spice
 .include top_harness.spice
 
 * ---------------------------------------------------------------------------
-* noise copy: aq_bias with the DDTA's VCM inputs as its load
+* noise copy: aq_bias with the core's VCM input as its load
 * ---------------------------------------------------------------------------
-* The copy's DAC runs at code 127 like the macro. Y1 and Y3 are held by a
-* bench source that is set to the copy's own VCM before the noise run, so the
-* OTA sits balanced as it does in the oscillator.
-Vsupply_copy  vdd_copy   0         {vdd}
+* The copy's DAC runs at code 127 like the macro, and its core sits at its
+* operating point.
+Vsupply_copy  vdd_copy   0         DC {vdd} AC 1
 Renable_copy  vdd_copy   en_copy   1k
 Rcode_copy    vdd_copy   code_copy 1k
 
 Xbias_copy vdd_copy 0 en_copy iref_copy vbn_copy vcm_copy aq_bias
 Xdac_copy  vdd_copy 0 en_copy code_copy code_copy code_copy code_copy code_copy code_copy code_copy
 +          iref_copy it7 it6 it5 it4 it3 it2 it1 it0 aq_dac
-Xddta_copy vdd_copy 0 en_copy y1_copy vcm_copy y3_copy vcm_copy vbn_copy it7 it6 it5 it4 it3 it2 it1 it0
-+          w_copy op_copy on_copy aq_ddta
+Xcore_copy vdd_copy 0 en_copy vcm_copy vbn_copy it7 it6 it5 it4 it3 it2 it1 it0 i_copy q_copy aq_core
 Cwire_copy vcm_copy 0 40f
-
-Vhold      hold      0         DC 1.0 AC 1
-Rhold_y1   hold      y1_copy   1k   noisy=0
-Rhold_y3   hold      y3_copy   1k   noisy=0
-Rload_on   on_copy   hold      10k  noisy=0
-Rload_op   op_copy   hold      10k  noisy=0
 
 .control
 set num_threads=1
@@ -44,13 +35,10 @@ set num_threads=1
 * against its 10 kOhm sink, so 0.5 V means at least 50 uA in the follower.
 op
 let vcm_copy_level = v(vcm_copy)
-alter vhold dc = vcm_copy_level
-op
-let vcm_copy_level = v(vcm_copy)
 let copy_supply_ua = -1e6 * i(vsupply_copy)
 echo "noise copy: VCM $&vcm_copy_level V, supply $&copy_supply_ua uA"
 set copy_level = "$&vcm_copy_level"
-noise v(vcm_copy) vhold lin 1 1meg 1meg 1
+noise v(vcm_copy) vsupply_copy lin 1 1meg 1meg 1
 let noise_1mhz_nv = onoise_spectrum * 1e9
 if $copy_level < 0.5
   echo "noise copy is off, noise_1mhz_nv not printed"
