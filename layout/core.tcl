@@ -556,32 +556,39 @@ proc row_nets {kind entries} {
     return [list [llength [lsort -unique $up]] [llength [lsort -unique $down]]]
 }
 
-proc draw_rows {rows x0} {
+# Rows end flush against the trunks, so the short ones get short tracks.
+# A first pass with no widths measures them.
+proc draw_rows {rows x0 {widths {}}} {
     global track_pitch
     set y 0.0
     set right $x0
+    set measured {}
+    set widest [expr {[llength $widths] ? [tcl::mathfunc::max {*}$widths] : 0.0}]
+    set index 0
     foreach {kind entries} $rows {
+        set rx [expr {[llength $widths] ? $x0 + $widest - [lindex $widths $index] : $x0}]
+        incr index
         if {$kind eq "columns"} {
             set tap_y [expr {$y + 1.6 + $track_pitch}]
-            lassign [place_columns $x0 [expr {$tap_y + 1.3}] $entries] row_right row_top
+            lassign [place_columns $rx [expr {$tap_y + 1.3}] $entries] row_right row_top
             channel down [expr {$tap_y - 0.3}]
             set y [channel up [expr {$row_top + 0.3}]]
-            set right [expr {max($right, $row_right + 2.0)}]
-            continue
+        } else {
+            lassign [row_nets $kind $entries] up_count down_count
+            set tap_y [expr {$y + 1.6 + $down_count * $track_pitch + 0.4}]
+            set base [expr {$tap_y + 1.2}]
+            lassign [place_row $kind $rx $base $entries] row_right row_top
+            tap_row $kind [expr {$rx - 1.5}] [expr {$row_right + 1.5}] $tap_y
+            if {$kind eq "pmos"} {
+                rect nwell [expr {$rx - 2.0}] [expr {$tap_y - 0.7}] [expr {$row_right + 2.0}] [expr {$row_top + 0.4}]
+            }
+            channel down [expr {$tap_y - 0.3}]
+            set y [channel up [expr {$row_top + 0.3}]]
         }
-        lassign [row_nets $kind $entries] up_count down_count
-        set tap_y [expr {$y + 1.6 + $down_count * $track_pitch + 0.4}]
-        set base [expr {$tap_y + 1.2}]
-        lassign [place_row $kind $x0 $base $entries] row_right row_top
-        tap_row $kind [expr {$x0 - 1.5}] [expr {$row_right + 1.5}] $tap_y
-        if {$kind eq "pmos"} {
-            rect nwell [expr {$x0 - 2.0}] [expr {$tap_y - 0.7}] [expr {$row_right + 2.0}] [expr {$row_top + 0.4}]
-        }
-        channel down [expr {$tap_y - 0.3}]
-        set y [channel up [expr {$row_top + 0.3}]]
+        lappend measured [expr {$row_right - $rx}]
         set right [expr {max($right, $row_right + 2.0)}]
     }
-    return [list $right $y]
+    return [list $right $y $measured]
 }
 
 # MIM column right of the trunks: the top plate and the bottom-plate strip
@@ -758,11 +765,16 @@ proc place_columns {x0 base columns} {
 
 proc draw_ddta {rows caps} {
     global terms tracks trunk_x part
+    begin ddta_measure
+    set terms {}
+    array unset tracks
+    lassign [draw_rows $rows 0.0] - - widths
     begin aq_ddta
+    cellname delete ddta_measure
     set terms {}
     array unset tracks
     array unset trunk_x
-    lassign [draw_rows $rows 0.0] right top
+    lassign [draw_rows $rows 0.0 $widths] right top
     set ::ddta_top $top
     set ports [dict get $::subckts aq_ddta ports]
     set wanted $ports
