@@ -800,39 +800,86 @@ proc draw_ddta {rows caps} {
 set nfet_dummy {dummy sky130_fd_pr__nfet_01v8 2 1 VSS}
 set pfet_dummy {dummy sky130_fd_pr__pfet_01v8_lvt 2 0.5 VDD}
 
-set ddta_rows [slice_columns {
-    {Xota/XMP0 Xota/XMN0} {Xota/XMP1 Xota/XMN1} {Xota/XMP2 Xota/XMN2} {Xota/XMP3 Xota/XMN3}
-    {Xota/XMP4 Xota/XMN4} {Xota/XMP5 Xota/XMN5} {Xota/XMP6 Xota/XMN6} {Xota/XMP7 Xota/XMN7}
-} 40]
+# width that a device takes in a row
+proc device_width {name} {
+    global part geom gap
+    lassign $part($name) model nets params
+    if {[string match *res* $model]} {
+        set l [expr {double([dict get $params l])}]
+        set segments [expr {max(1, int(ceil($l / 20.0 - 1e-9)))}]
+        if {$segments % 2 == 0} { incr segments }
+        while {abs(round($l / $segments * 100) - $l / $segments * 100) > 1e-6} { incr segments 2 }
+        set cell [res_cell [dict get $params w] [format %.3f [expr {$l / $segments}]]]
+        lassign [lindex $geom($cell) 2] x1 - x2
+        return [expr {$segments * ($x2 - $x1 + $gap)}]
+    }
+    set w [expr {[dict get $params w] * ([dict exists $params m] ? [dict get $params m] : 1)}]
+    set cell [mos_cell $model $w [dict get $params l]]
+    lassign [lindex $geom($cell) 2] x1 - x2
+    return [expr {$x2 - $x1 + $gap}]
+}
 
-# adder pairs and tails common-centroid, mirrors between dummies
+# devices of one kind that no matched row has taken, grouped by subcircuit
+proc leftovers {kind taken} {
+    global part
+    set names {}
+    foreach name [lsort [array names part]] {
+        if {$name in $taken} { continue }
+        set model [lindex $part($name) 0]
+        set this [expr {[string match *pfet* $model] ? "pmos" : [string match *nfet* $model] ? "nmos" :
+                        [string match *res* $model] ? "res" : "cap"}]
+        if {$this eq $kind} { lappend names $name }
+    }
+    return $names
+}
+
+# rows of at most limit um, dummies at the ends of MOS rows
+proc pack {kind names limit {dummy {}}} {
+    set rows {}
+    set row {}
+    set width 0.0
+    foreach name $names {
+        set w [device_width $name]
+        if {[llength $row] && $width + $w > $limit} {
+            lappend rows $kind [expr {$dummy eq "" ? $row : [list $dummy {*}$row $dummy]}]
+            set row {}
+            set width 0.0
+        }
+        lappend row [expr {$kind eq "res" ? [list res $name] : [list mos $name 1 1]}]
+        set width [expr {$width + $w}]
+    }
+    if {[llength $row]} { lappend rows $kind [expr {$dummy eq "" ? $row : [list $dummy {*}$row $dummy]}] }
+    return $rows
+}
+
+proc taken {rows} {
+    set names {}
+    foreach {kind entries} $rows {
+        if {$kind eq "columns"} { set entries [concat {*}$entries] }
+        foreach entry $entries { if {[lindex $entry 0] in {mos res}} { lappend names [lindex $entry 1] } }
+    }
+    return [lsort -unique $names]
+}
+
+# slices of the OTA's input pair
+set slice_pairs {}
+foreach k {0 1 2 3 4 5 6 7} { lappend slice_pairs [list Xota/XMP$k Xota/XMN$k] }
+set ddta_rows [slice_columns $slice_pairs 40]
+
+# adder pairs, common-centroid
 lappend ddta_rows nmos [list $nfet_dummy \
     {mos Xadder/XM1 1 2} {mos Xadder/XM2 1 2} {mos Xadder/XM3 1 2} {mos Xadder/XM4 1 2} \
     {mos Xadder/XM4 2 2} {mos Xadder/XM3 2 2} {mos Xadder/XM2 2 2} {mos Xadder/XM1 2 2} \
     $nfet_dummy]
-lappend ddta_rows nmos [list $nfet_dummy \
-    {mos Xadder/XM5 1 1} {mos Xadder/XM11 1 1} {mos Xadder/XM6 1 1} {mos Xadder/XM12 1 1} \
-    {mos Xadder/XM8 1 1} $nfet_dummy]
-lappend ddta_rows nmos [list $nfet_dummy \
-    {mos Xota/XMM1 1 1} {mos Xota/XMM2 1 1} {mos Xota/XMM3 1 1} {mos Xota/XMM4 1 1} \
-    {mos Xota/XMC1 1 1} {mos Xota/XMC2 1 1} {mos Xota/XMC3 1 1} {mos Xota/XMC4 1 1} \
-    {mos Xota/XMQ3 1 1} {mos Xota/XMQ4 1 1} {mos Xota/XMR4 1 1} {mos Xota/XMR6 1 1} \
-    {mos Xota/XMA1 1 1} {mos Xota/XMA2 1 1} {mos Xota/XMR3 1 1} \
-    {mos XMI2 1 1} {mos XMG1 1 1} {mos XMG2 1 1} $nfet_dummy]
-lappend ddta_rows nmos [list $nfet_dummy {mos Xota/XMK1 1 1} $nfet_dummy]
-lappend ddta_rows res [list {res Xadder/XR1} {res Xadder/XR2} {res Xadder/XR3} \
-    {res Xota/XRB1} {res Xota/XRB2} {res Xota/XRL1} {res Xota/XRL2} {res Xota/XRL3} \
-    {res XRP1} {res XRP2}]
-lappend ddta_rows pmos [list $pfet_dummy \
-    {mos Xota/XML1 1 1} {mos Xota/XML2 1 1} {mos Xota/XMS1 1 1} {mos Xota/XMS2 1 1} \
-    {mos Xota/XMS3 1 1} {mos Xota/XMS4 1 1} {mos Xota/XMQ1 1 1} {mos Xota/XMQ2 1 1} \
-    {mos Xota/XMR1 1 1} {mos Xota/XMR2 1 1} {mos Xota/XMA3 1 1} {mos Xota/XMA4 1 1} \
-    {mos Xota/XMA5 1 1} {mos XMI1 1 1} {mos XMP1 1 1} {mos XMP2 1 1} $pfet_dummy]
-lappend ddta_rows pmos [list $pfet_dummy \
-    {mos Xadder/XM9 1 1} {mos Xadder/XM10 1 1} {mos Xadder/XM7 1 1} \
-    {mos Xota/XMR5 1 1} {mos Xota/XMK2 1 1} $pfet_dummy]
 
-draw_ddta $ddta_rows {Xadder/XC1 Xota/XCF Xota/XCA Xota/XCK1 Xota/XCK2}
+# everything else, by kind
+set row_limit 150.0
+set done [taken $ddta_rows]
+lappend ddta_rows {*}[pack nmos [leftovers nmos $done] $row_limit $nfet_dummy]
+lappend ddta_rows {*}[pack res  [leftovers res  $done] $row_limit]
+lappend ddta_rows {*}[pack pmos [leftovers pmos $done] $row_limit $pfet_dummy]
+
+draw_ddta $ddta_rows [leftovers cap {}]
 
 # ===========================================================================
 # aq_core : aq_rc above aq_ddta, and the straps between them
