@@ -6,10 +6,10 @@
 
 * input slices
 
-* 32 units
-XMP0 drain_p INP IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
-* 32 units
-XMN0 drain_n INN IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
+* 28 units, the DAC base
+XMP0 drain_p INP IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=28
+* 28 units, the DAC base
+XMN0 drain_n INN IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=28
 * 1 unit
 XMP1 drain_p INP IT[1] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 1 unit
@@ -39,41 +39,70 @@ XMP7 drain_p INP IT[7] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 a
 * 64 units
 XMN7 drain_n INN IT[7] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64
 
-* diode load, short for speed
-XML1 drain_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* diode load, short for speed
-XML2 drain_n drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* ------------------------------------------------------------
+* PMOS loads
+* ------------------------------------------------------------
+* The loads are wide so that the full code 127 tail with fast devices at 85 C
+* leaves about 0.35 V across them at 1.62 V. Each diode branch is cascoded
+* and self-biased by a resistor, and the cascode gate is the pair drain.
+* load of the P half, moderate inversion at 100 uA
+XML1 load_mp load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* diode cascode, twice the load for drain margin
+XMLC1 load_gp drain_p load_mp VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12
+* cascode margin, about 0.13 V at 100 uA
+XRD1 load_gp drain_p VSS sky130_fd_pr__res_high_po W=0.35 L=0.9
+* load of the N half, moderate inversion at 100 uA
+XML2 load_mn load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* diode cascode, twice the load for drain margin
+XMLC2 load_gn drain_n load_mn VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12
+* cascode margin, about 0.13 V at 100 uA
+XRD2 load_gn drain_n VSS sky130_fd_pr__res_high_po W=0.35 L=0.9
 
-* OP source, two load units
-XMS1 OP drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* ON source, two load units
-XMS2 ON drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* two load units, 1:1 mirror for low noise
-XMS3 bias_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* two load units, 1:1 mirror for low noise
-XMS4 bias_n drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* ------------------------------------------------------------
+* output copies
+* ------------------------------------------------------------
+* OP keeps a single PMOS, because n2 peaks near VCM + 0.4 V and leaves room
+* for one saturated device only at 1.62 V. Its loss lands on n2, where it
+* does not tilt the I/Q phase.
+* OP source, 1:1 with the P load
+XMS1 OP load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* ON source, 1:1 with the N load
+XMS2 on_mid load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* ON cascode, n1 lossless
+XMSC2 ON drain_n on_mid VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12
+* P copy for the ON sink, 1:1
+XMS3 copy_mp load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* P copy cascode
+XMSC3 bias_p drain_p copy_mp VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12
+* N copy for the OP sink, 1:1
+XMS4 copy_mn load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* N copy cascode
+XMSC4 bias_n drain_n copy_mn VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12
 
-* cascode margin, 0.05 to 0.2 V over the codes
-XRB1 bias_p gate_p VSS sky130_fd_pr__res_high_po W=0.35 L=2
-* two units, 1:1 with the sink
-XMC1 gate_p bias_p mid_p VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
-* two units, 1:1 with the sink
-XMM1 mid_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
-* two units, ON sink cascode
-XMC2 ON bias_p sink_on VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
-* two units, ON sink
-XMM2 sink_on gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+* ------------------------------------------------------------
+* NMOS sinks
+* ------------------------------------------------------------
+* cascode margin, about 0.25 V at 100 uA
+XRB1 bias_p gate_p VSS sky130_fd_pr__res_high_po W=0.35 L=2.6
+* diode cascode, 1:1 with the sink cascode, twice the sink for drain margin
+XMC1 gate_p bias_p mid_p VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+* diode, 0.16 V saturation at 100 uA
+XMM1 mid_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+* ON sink cascode, twice the sink
+XMC2 ON bias_p sink_on VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+* ON sink, 1:1 with the diode
+XMM2 sink_on gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 
-* cascode margin, 0.05 to 0.2 V over the codes
-XRB2 bias_n gate_n VSS sky130_fd_pr__res_high_po W=0.35 L=2
-* two units, 1:1 with the sink
-XMC3 gate_n bias_n mid_n VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
-* two units, 1:1 with the sink
-XMM3 mid_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
-* two units, OP sink cascode
-XMC4 OP bias_n sink_op VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
-* two units, OP sink
-XMM4 sink_op gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+* cascode margin, about 0.25 V at 100 uA
+XRB2 bias_n gate_n VSS sky130_fd_pr__res_high_po W=0.35 L=2.6
+* diode cascode, 1:1 with the sink cascode, twice the sink for drain margin
+XMC3 gate_n bias_n mid_n VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+* diode, 0.16 V saturation at 100 uA
+XMM3 mid_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+* OP sink cascode, twice the sink
+XMC4 OP bias_n sink_op VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+* OP sink, 1:1 with the diode
+XMM4 sink_op gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 
 * cancels the mirror lag, I/Q within 0.4 deg
 XCF drain_n INP sky130_fd_pr__cap_mim_m3_1 W=14 L=14
@@ -83,47 +112,49 @@ XCF drain_n INP sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 * The clamp lives here because only the OTA sees the tail current. Its strength
 * follows the tail, so the clamp sets the amplitude at every code and the OTA
 * gain, and with it the frequency, keeps following the DAC.
-* copy of the P load
-XMQ1 tail_copy drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* copy of the N load
-XMQ2 tail_copy drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of the P load, long against drain modulation
+XMQ1 tail_copy load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2
+* copy of the N load, long against drain modulation
+XMQ2 tail_copy load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2
 * tail share diode, I_tail / 8
-XMQ3 tail_copy tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ3 tail_copy tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half share, ladder amplifier
-XMQ4 amp_tail tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ4 amp_tail tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * clamp levels
 
 * senses VCM
-XMA1 amp_out INN amp_tail VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1 amp_out INN amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * senses the ladder midpoint
-XMA2 amp_mirror ladder_mid amp_tail VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2 amp_mirror ladder_mid amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror load
-XMA3 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirror load
-XMA4 amp_out amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 amp_out amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * dominant pole of the ladder loop
 XCA amp_out VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* ladder supply, about 5 uA
-XMA5 ladder_top amp_out VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ladder and upper replica supply, up to 60 uA in 0.2 V
+XMA5 ladder_top amp_out VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4
+* The ladder runs near 16 uA so that a replica current error of a few uA
+* moves the knees by tens of mV only.
 * upper knee, 0.38 x VCM above the midpoint
-XRL1 ladder_top ladder_mid VSS sky130_fd_pr__res_high_po W=0.35 L=108
+XRL1 ladder_top ladder_mid VSS sky130_fd_pr__res_high_po W=0.35 L=27
 * lower knee, 0.39 x VCM below the midpoint
-XRL2 ladder_mid ladder_low VSS sky130_fd_pr__res_high_po W=0.35 L=112
+XRL2 ladder_mid ladder_low VSS sky130_fd_pr__res_high_po W=0.35 L=28
 * ladder foot, midpoint held at VCM
-XRL3 ladder_low VSS VSS sky130_fd_pr__res_high_po W=0.35 L=174
+XRL3 ladder_low VSS VSS sky130_fd_pr__res_high_po W=0.35 L=43.5
 * replica current, P share
-XMR1 level_low drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 level_low load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2
 * replica current, N share
-XMR2 level_low drain_n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 level_low load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2
 * replica of the lower clamp, 1/8 of its width
 XMR3 level_low level_low ladder_low VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * takes the replica current back out of the ladder
-XMR4 ladder_low tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR4 ladder_low tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica of the upper clamp, 1/8 of its width
-XMR5 ladder_top level_high level_high VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR5 level_high level_high ladder_top VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * tail share sink, I_tail / 8
-XMR6 level_high tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR6 level_high tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * clamp devices
 
