@@ -179,7 +179,7 @@ C {lab_pin.sym} 1080 570 0 0 {name=l77 sig_type=std_logic lab=IT[7]}
 N 1080 520 1120 520 {lab=VSS}
 C {lab_pin.sym} 1120 520 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {64 units} 1090 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=ML1 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=ML1 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=6}
 N 1400 550 1400 570 {lab=load_mp}
 C {lab_pin.sym} 1400 570 0 0 {name=l79 sig_type=std_logic lab=load_mp}
 N 1360 520 1340 520 {lab=load_gp}
@@ -188,8 +188,8 @@ N 1400 490 1400 470 {lab=VDD}
 C {lab_pin.sym} 1400 470 0 0 {name=l81 sig_type=std_logic lab=VDD}
 N 1400 520 1440 520 {lab=VDD}
 C {lab_pin.sym} 1440 520 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {load of the P half, moderate inversion at 100 uA} 1410 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MLC1 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12}
+T {load of the P half, moderate inversion at 100 uA, short for speed} 1410 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MLC1 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=12}
 N 1720 550 1720 570 {lab=load_gp}
 C {lab_pin.sym} 1720 570 0 0 {name=l83 sig_type=std_logic lab=load_gp}
 N 1680 520 1660 520 {lab=drain_p}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 100 830 0 0 {name=l88 sig_type=std_logic lab=drain_p}
 N 80 780 60 780 {lab=VSS}
 C {lab_pin.sym} 60 780 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {cascode margin, about 0.13 V at 100 uA} 130 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=ML2 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=ML2 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=6}
 N 440 810 440 830 {lab=load_mn}
 C {lab_pin.sym} 440 830 0 0 {name=l90 sig_type=std_logic lab=load_mn}
 N 400 780 380 780 {lab=load_gn}
@@ -216,8 +216,8 @@ N 440 750 440 730 {lab=VDD}
 C {lab_pin.sym} 440 730 0 0 {name=l92 sig_type=std_logic lab=VDD}
 N 440 780 480 780 {lab=VDD}
 C {lab_pin.sym} 480 780 0 0 {name=l93 sig_type=std_logic lab=VDD}
-T {load of the N half, moderate inversion at 100 uA} 450 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 780 0 0 {name=MLC2 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12}
+T {load of the N half, moderate inversion at 100 uA, short for speed} 450 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 780 0 0 {name=MLC2 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=12}
 N 760 810 760 830 {lab=load_gn}
 C {lab_pin.sym} 760 830 0 0 {name=l94 sig_type=std_logic lab=load_gn}
 N 720 780 700 780 {lab=drain_n}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1060 830 0 0 {name=l99 sig_type=std_logic lab=drain_n}
 N 1040 780 1020 780 {lab=VSS}
 C {lab_pin.sym} 1020 780 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {cascode margin, about 0.13 V at 100 uA} 1090 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 780 0 0 {name=MS1 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 780 0 0 {name=MS1 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=6}
 N 1400 810 1400 830 {lab=OP}
 C {lab_pin.sym} 1400 830 0 0 {name=l101 sig_type=std_logic lab=OP}
 N 1360 780 1340 780 {lab=load_gp}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 1400 730 0 0 {name=l103 sig_type=std_logic lab=VDD}
 N 1400 780 1440 780 {lab=VDD}
 C {lab_pin.sym} 1440 780 0 0 {name=l104 sig_type=std_logic lab=VDD}
 T {OP source, 1:1 with the P load} 1410 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MS2 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MS2 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=6}
 N 1720 810 1720 830 {lab=on_mid}
 C {lab_pin.sym} 1720 830 0 0 {name=l105 sig_type=std_logic lab=on_mid}
 N 1680 780 1660 780 {lab=load_gn}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 1720 730 0 0 {name=l107 sig_type=std_logic lab=VDD}
 N 1720 780 1760 780 {lab=VDD}
 C {lab_pin.sym} 1760 780 0 0 {name=l108 sig_type=std_logic lab=VDD}
 T {ON source, 1:1 with the N load} 1730 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1040 0 0 {name=MSC2 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1040 0 0 {name=MSC2 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=12}
 N 120 1070 120 1090 {lab=ON}
 C {lab_pin.sym} 120 1090 0 0 {name=l109 sig_type=std_logic lab=ON}
 N 80 1040 60 1040 {lab=drain_n}
@@ -265,7 +265,7 @@ C {lab_pin.sym} 120 990 0 0 {name=l111 sig_type=std_logic lab=on_mid}
 N 120 1040 160 1040 {lab=VDD}
 C {lab_pin.sym} 160 1040 0 0 {name=l112 sig_type=std_logic lab=VDD}
 T {ON cascode, n1 lossless} 130 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1040 0 0 {name=MS3 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1040 0 0 {name=MS3 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=6}
 N 440 1070 440 1090 {lab=copy_mp}
 C {lab_pin.sym} 440 1090 0 0 {name=l113 sig_type=std_logic lab=copy_mp}
 N 400 1040 380 1040 {lab=load_gp}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 440 990 0 0 {name=l115 sig_type=std_logic lab=VDD}
 N 440 1040 480 1040 {lab=VDD}
 C {lab_pin.sym} 480 1040 0 0 {name=l116 sig_type=std_logic lab=VDD}
 T {P copy for the ON sink, 1:1} 450 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1040 0 0 {name=MSC3 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1040 0 0 {name=MSC3 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=12}
 N 760 1070 760 1090 {lab=bias_p}
 C {lab_pin.sym} 760 1090 0 0 {name=l117 sig_type=std_logic lab=bias_p}
 N 720 1040 700 1040 {lab=drain_p}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 760 990 0 0 {name=l119 sig_type=std_logic lab=copy_mp}
 N 760 1040 800 1040 {lab=VDD}
 C {lab_pin.sym} 800 1040 0 0 {name=l120 sig_type=std_logic lab=VDD}
 T {P copy cascode} 770 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1040 0 0 {name=MS4 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1040 0 0 {name=MS4 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=6}
 N 1080 1070 1080 1090 {lab=copy_mn}
 C {lab_pin.sym} 1080 1090 0 0 {name=l121 sig_type=std_logic lab=copy_mn}
 N 1040 1040 1020 1040 {lab=load_gn}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1080 990 0 0 {name=l123 sig_type=std_logic lab=VDD}
 N 1080 1040 1120 1040 {lab=VDD}
 C {lab_pin.sym} 1120 1040 0 0 {name=l124 sig_type=std_logic lab=VDD}
 T {N copy for the OP sink, 1:1} 1090 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1040 0 0 {name=MSC4 model=pfet_01v8_lvt spiceprefix=X W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1040 0 0 {name=MSC4 model=pfet_01v8_lvt spiceprefix=X W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 mult=12}
 N 1400 1070 1400 1090 {lab=bias_n}
 C {lab_pin.sym} 1400 1090 0 0 {name=l125 sig_type=std_logic lab=bias_n}
 N 1360 1040 1340 1040 {lab=drain_n}
@@ -401,13 +401,13 @@ C {lab_pin.sym} 760 1610 0 0 {name=l165 sig_type=std_logic lab=VSS}
 N 760 1560 800 1560 {lab=VSS}
 C {lab_pin.sym} 800 1560 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {OP sink, 1:1 with the diode} 770 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1560 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=14 L=14 MF=1}
-N 1060 1530 1060 1510 {lab=drain_n}
-C {lab_pin.sym} 1060 1510 0 0 {name=l167 sig_type=std_logic lab=drain_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1560 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=31 L=31 MF=1}
+N 1060 1530 1060 1510 {lab=load_gn}
+C {lab_pin.sym} 1060 1510 0 0 {name=l167 sig_type=std_logic lab=load_gn}
 N 1060 1590 1060 1610 {lab=INP}
 C {lab_pin.sym} 1060 1610 0 0 {name=l168 sig_type=std_logic lab=INP}
-T {cancels the mirror lag, I/Q within 0.4 deg} 1090 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1560 0 0 {name=MQ1 model=pfet_01v8_lvt spiceprefix=X W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 mult=2}
+T {the mirror lag to within 0.4 deg at 8 MHz over the three corners.} 1090 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1560 0 0 {name=MQ1 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
 N 1400 1590 1400 1610 {lab=tail_copy}
 C {lab_pin.sym} 1400 1610 0 0 {name=l169 sig_type=std_logic lab=tail_copy}
 N 1360 1560 1340 1560 {lab=load_gp}
@@ -416,8 +416,8 @@ N 1400 1530 1400 1510 {lab=VDD}
 C {lab_pin.sym} 1400 1510 0 0 {name=l171 sig_type=std_logic lab=VDD}
 N 1400 1560 1440 1560 {lab=VDD}
 C {lab_pin.sym} 1440 1560 0 0 {name=l172 sig_type=std_logic lab=VDD}
-T {copy of the P load, long against drain modulation} 1410 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1560 0 0 {name=MQ2 model=pfet_01v8_lvt spiceprefix=X W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 mult=2}
+T {copy of the P load} 1410 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1560 0 0 {name=MQ2 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
 N 1720 1590 1720 1610 {lab=tail_copy}
 C {lab_pin.sym} 1720 1610 0 0 {name=l173 sig_type=std_logic lab=tail_copy}
 N 1680 1560 1660 1560 {lab=load_gn}
@@ -426,7 +426,7 @@ N 1720 1530 1720 1510 {lab=VDD}
 C {lab_pin.sym} 1720 1510 0 0 {name=l175 sig_type=std_logic lab=VDD}
 N 1720 1560 1760 1560 {lab=VDD}
 C {lab_pin.sym} 1760 1560 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {copy of the N load, long against drain modulation} 1730 1600 0 0 0.15 0.15 {}
+T {copy of the N load} 1730 1600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1820 0 0 {name=MQ3 model=nfet_01v8 spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
 N 120 1790 120 1770 {lab=tail_copy}
 C {lab_pin.sym} 120 1770 0 0 {name=l177 sig_type=std_logic lab=tail_copy}
@@ -527,7 +527,7 @@ C {lab_pin.sym} 1380 2130 0 0 {name=l214 sig_type=std_logic lab=VSS}
 N 1360 2080 1340 2080 {lab=VSS}
 C {lab_pin.sym} 1340 2080 0 0 {name=l215 sig_type=std_logic lab=VSS}
 T {ladder foot, midpoint held at VCM} 1410 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2080 0 0 {name=MR1 model=pfet_01v8_lvt spiceprefix=X W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 mult=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2080 0 0 {name=MR1 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
 N 1720 2110 1720 2130 {lab=level_low}
 C {lab_pin.sym} 1720 2130 0 0 {name=l216 sig_type=std_logic lab=level_low}
 N 1680 2080 1660 2080 {lab=load_gp}
@@ -537,7 +537,7 @@ C {lab_pin.sym} 1720 2030 0 0 {name=l218 sig_type=std_logic lab=VDD}
 N 1720 2080 1760 2080 {lab=VDD}
 C {lab_pin.sym} 1760 2080 0 0 {name=l219 sig_type=std_logic lab=VDD}
 T {replica current, P share} 1730 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2340 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 mult=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2340 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
 N 120 2370 120 2390 {lab=level_low}
 C {lab_pin.sym} 120 2390 0 0 {name=l220 sig_type=std_logic lab=level_low}
 N 80 2340 60 2340 {lab=load_gn}
