@@ -173,123 +173,135 @@ C {lab_pin.sym} 740 990 0 0 {name=l58 sig_type=std_logic lab=N1}
 N 740 1070 740 1090 {lab=VSS}
 C {lab_pin.sym} 740 1090 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {C1 unit} 770 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1040 0 0 {name=C2_0 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
-N 1060 1010 1060 990 {lab=N2}
-C {lab_pin.sym} 1060 990 0 0 {name=l60 sig_type=std_logic lab=N2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1040 0 0 {name=C1_26 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+N 1060 1010 1060 990 {lab=N1}
+C {lab_pin.sym} 1060 990 0 0 {name=l60 sig_type=std_logic lab=N1}
 N 1060 1070 1060 1090 {lab=VSS}
 C {lab_pin.sym} 1060 1090 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {C2 unit} 1090 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1040 0 0 {name=C2_1 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
-N 1380 1010 1380 990 {lab=N2}
-C {lab_pin.sym} 1380 990 0 0 {name=l62 sig_type=std_logic lab=N2}
+T {C1 unit} 1090 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1040 0 0 {name=C1_27 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+N 1380 1010 1380 990 {lab=N1}
+C {lab_pin.sym} 1380 990 0 0 {name=l62 sig_type=std_logic lab=N1}
 N 1380 1070 1380 1090 {lab=VSS}
 C {lab_pin.sym} 1380 1090 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {C2 unit} 1410 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1040 0 0 {name=C2_2 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+T {C1 unit} 1410 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1040 0 0 {name=C2_0 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1700 1010 1700 990 {lab=N2}
 C {lab_pin.sym} 1700 990 0 0 {name=l64 sig_type=std_logic lab=N2}
 N 1700 1070 1700 1090 {lab=VSS}
 C {lab_pin.sym} 1700 1090 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {C2 unit} 1730 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=C2_3 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=C2_1 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 100 1270 100 1250 {lab=N2}
 C {lab_pin.sym} 100 1250 0 0 {name=l66 sig_type=std_logic lab=N2}
 N 100 1330 100 1350 {lab=VSS}
 C {lab_pin.sym} 100 1350 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {C2 unit} 130 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1300 0 0 {name=C2_4 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1300 0 0 {name=C2_2 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 420 1270 420 1250 {lab=N2}
 C {lab_pin.sym} 420 1250 0 0 {name=l68 sig_type=std_logic lab=N2}
 N 420 1330 420 1350 {lab=VSS}
 C {lab_pin.sym} 420 1350 0 0 {name=l69 sig_type=std_logic lab=VSS}
 T {C2 unit} 450 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1300 0 0 {name=C2_5 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1300 0 0 {name=C2_3 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 740 1270 740 1250 {lab=N2}
 C {lab_pin.sym} 740 1250 0 0 {name=l70 sig_type=std_logic lab=N2}
 N 740 1330 740 1350 {lab=VSS}
 C {lab_pin.sym} 740 1350 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {C2 unit} 770 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1300 0 0 {name=C2_6 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1300 0 0 {name=C2_4 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1060 1270 1060 1250 {lab=N2}
 C {lab_pin.sym} 1060 1250 0 0 {name=l72 sig_type=std_logic lab=N2}
 N 1060 1330 1060 1350 {lab=VSS}
 C {lab_pin.sym} 1060 1350 0 0 {name=l73 sig_type=std_logic lab=VSS}
 T {C2 unit} 1090 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1300 0 0 {name=C2_7 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1300 0 0 {name=C2_5 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1380 1270 1380 1250 {lab=N2}
 C {lab_pin.sym} 1380 1250 0 0 {name=l74 sig_type=std_logic lab=N2}
 N 1380 1330 1380 1350 {lab=VSS}
 C {lab_pin.sym} 1380 1350 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {C2 unit} 1410 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1300 0 0 {name=C2_8 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1300 0 0 {name=C2_6 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1700 1270 1700 1250 {lab=N2}
 C {lab_pin.sym} 1700 1250 0 0 {name=l76 sig_type=std_logic lab=N2}
 N 1700 1330 1700 1350 {lab=VSS}
 C {lab_pin.sym} 1700 1350 0 0 {name=l77 sig_type=std_logic lab=VSS}
 T {C2 unit} 1730 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1560 0 0 {name=C2_9 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1560 0 0 {name=C2_7 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 100 1530 100 1510 {lab=N2}
 C {lab_pin.sym} 100 1510 0 0 {name=l78 sig_type=std_logic lab=N2}
 N 100 1590 100 1610 {lab=VSS}
 C {lab_pin.sym} 100 1610 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {C2 unit} 130 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1560 0 0 {name=C2_10 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1560 0 0 {name=C2_8 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 420 1530 420 1510 {lab=N2}
 C {lab_pin.sym} 420 1510 0 0 {name=l80 sig_type=std_logic lab=N2}
 N 420 1590 420 1610 {lab=VSS}
 C {lab_pin.sym} 420 1610 0 0 {name=l81 sig_type=std_logic lab=VSS}
 T {C2 unit} 450 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1560 0 0 {name=C2_11 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1560 0 0 {name=C2_9 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 740 1530 740 1510 {lab=N2}
 C {lab_pin.sym} 740 1510 0 0 {name=l82 sig_type=std_logic lab=N2}
 N 740 1590 740 1610 {lab=VSS}
 C {lab_pin.sym} 740 1610 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {C2 unit} 770 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1560 0 0 {name=C2_12 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1560 0 0 {name=C2_10 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1060 1530 1060 1510 {lab=N2}
 C {lab_pin.sym} 1060 1510 0 0 {name=l84 sig_type=std_logic lab=N2}
 N 1060 1590 1060 1610 {lab=VSS}
 C {lab_pin.sym} 1060 1610 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {C2 unit} 1090 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1560 0 0 {name=C2_13 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1560 0 0 {name=C2_11 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1380 1530 1380 1510 {lab=N2}
 C {lab_pin.sym} 1380 1510 0 0 {name=l86 sig_type=std_logic lab=N2}
 N 1380 1590 1380 1610 {lab=VSS}
 C {lab_pin.sym} 1380 1610 0 0 {name=l87 sig_type=std_logic lab=VSS}
 T {C2 unit} 1410 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1560 0 0 {name=C2_14 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1560 0 0 {name=C2_12 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1700 1530 1700 1510 {lab=N2}
 C {lab_pin.sym} 1700 1510 0 0 {name=l88 sig_type=std_logic lab=N2}
 N 1700 1590 1700 1610 {lab=VSS}
 C {lab_pin.sym} 1700 1610 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {C2 unit} 1730 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1820 0 0 {name=C2_15 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1820 0 0 {name=C2_13 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 100 1790 100 1770 {lab=N2}
 C {lab_pin.sym} 100 1770 0 0 {name=l90 sig_type=std_logic lab=N2}
 N 100 1850 100 1870 {lab=VSS}
 C {lab_pin.sym} 100 1870 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {C2 unit} 130 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1820 0 0 {name=C2_16 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1820 0 0 {name=C2_14 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 420 1790 420 1770 {lab=N2}
 C {lab_pin.sym} 420 1770 0 0 {name=l92 sig_type=std_logic lab=N2}
 N 420 1850 420 1870 {lab=VSS}
 C {lab_pin.sym} 420 1870 0 0 {name=l93 sig_type=std_logic lab=VSS}
 T {C2 unit} 450 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1820 0 0 {name=C2_17 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1820 0 0 {name=C2_15 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 740 1790 740 1770 {lab=N2}
 C {lab_pin.sym} 740 1770 0 0 {name=l94 sig_type=std_logic lab=N2}
 N 740 1850 740 1870 {lab=VSS}
 C {lab_pin.sym} 740 1870 0 0 {name=l95 sig_type=std_logic lab=VSS}
 T {C2 unit} 770 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1820 0 0 {name=C2_18 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1820 0 0 {name=C2_16 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1060 1790 1060 1770 {lab=N2}
 C {lab_pin.sym} 1060 1770 0 0 {name=l96 sig_type=std_logic lab=N2}
 N 1060 1850 1060 1870 {lab=VSS}
 C {lab_pin.sym} 1060 1870 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {C2 unit} 1090 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1820 0 0 {name=C2_19 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1820 0 0 {name=C2_17 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
 N 1380 1790 1380 1770 {lab=N2}
 C {lab_pin.sym} 1380 1770 0 0 {name=l98 sig_type=std_logic lab=N2}
 N 1380 1850 1380 1870 {lab=VSS}
 C {lab_pin.sym} 1380 1870 0 0 {name=l99 sig_type=std_logic lab=VSS}
 T {C2 unit} 1410 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1820 0 0 {name=C2_18 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+N 1700 1790 1700 1770 {lab=N2}
+C {lab_pin.sym} 1700 1770 0 0 {name=l100 sig_type=std_logic lab=N2}
+N 1700 1850 1700 1870 {lab=VSS}
+C {lab_pin.sym} 1700 1870 0 0 {name=l101 sig_type=std_logic lab=VSS}
+T {C2 unit} 1730 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2080 0 0 {name=C2_19 model=cap_mim_m3_1 spiceprefix=X W=9.6 L=9.6 MF=1}
+N 100 2050 100 2030 {lab=N2}
+C {lab_pin.sym} 100 2030 0 0 {name=l102 sig_type=std_logic lab=N2}
+N 100 2110 100 2130 {lab=VSS}
+C {lab_pin.sym} 100 2130 0 0 {name=l103 sig_type=std_logic lab=VSS}
+T {C2 unit} 130 2120 0 0 0.15 0.15 {}

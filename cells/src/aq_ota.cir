@@ -43,14 +43,12 @@ XMN7 drain_n INN IT[7] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 a
 * PMOS loads
 * ------------------------------------------------------------
 * The loads are wide so that the full code 127 tail with fast devices at 85 C
-* leaves about 0.35 V across them at 1.62 V. Each diode branch is cascoded
-* and self-biased by a resistor, and the cascode gate is the pair drain.
-* load of the P half, moderate inversion at 100 uA, short for speed
-XML1 load_mp load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
-* diode cascode, twice the load for drain margin
-XMLC1 load_gp drain_p load_mp VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=12
-* cascode margin, about 0.13 V at 100 uA
-XRD1 load_gp drain_p VSS sky130_fd_pr__res_high_po W=0.35 L=0.9
+* leaves about 0.35 V across them at 1.62 V. The N diode is cascoded and
+* self-biased by a resistor, with the pair drain as the cascode gate, so the
+* ON copy matches it. The P diode stays plain, because its copies (OP and the
+* ON sink feed) cannot be cascoded and must see about the same drain voltage.
+* load of the P half, moderate inversion at 100 uA
+XML1 drain_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
 * load of the N half, moderate inversion at 100 uA, short for speed
 XML2 load_mn load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
 * diode cascode, twice the load for drain margin
@@ -65,15 +63,13 @@ XRD2 load_gn drain_n VSS sky130_fd_pr__res_high_po W=0.35 L=0.9
 * for one saturated device only at 1.62 V. Its loss lands on n2, where it
 * does not tilt the I/Q phase.
 * OP source, 1:1 with the P load
-XMS1 OP load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
+XMS1 OP drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
 * ON source, 1:1 with the N load
 XMS2 on_mid load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
 * ON cascode, n1 lossless
 XMSC2 ON drain_n on_mid VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=12
 * P copy for the ON sink, 1:1
-XMS3 copy_mp load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
-* P copy cascode
-XMSC3 bias_p drain_p copy_mp VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=12
+XMS3 bias_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
 * N copy for the OP sink, 1:1
 XMS4 copy_mn load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
 * N copy cascode
@@ -106,7 +102,7 @@ XMM4 sink_op gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as
 
 * Lead into the N mirror gate, where it acts on both outputs. It cancels
 * the mirror lag to within 0.4 deg at 8 MHz over the three corners.
-XCF load_gn INP sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCF load_gn INP sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 
 * clamp current, a fixed share of the tail
 
@@ -114,9 +110,13 @@ XCF load_gn INP sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 * follows the tail, so the clamp sets the amplitude at every code and the OTA
 * gain, and with it the frequency, keeps following the DAC.
 * copy of the P load
-XMQ1 tail_copy load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMQ1 tail_top drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * copy of the N load
-XMQ2 tail_copy load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMQ2 tail_top load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10.5 L=0.35 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+* The stacked diode holds the copies at the drain voltage of the replica
+* copies, so both shares match and cancel in the ladder.
+* replica of the lower clamp replica
+XMQ5 tail_top tail_top tail_copy VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * tail share diode, I_tail / 8
 XMQ3 tail_copy tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half share, ladder amplifier
@@ -138,16 +138,16 @@ XCA amp_out VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMA5 ladder_top amp_out VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4
 * The ladder runs near 16 uA so that a replica current error of a few uA
 * moves the knees by tens of mV only.
-* upper knee, 0.38 x VCM above the midpoint
-XRL1 ladder_top ladder_mid VSS sky130_fd_pr__res_high_po W=0.35 L=27
-* lower knee, 0.39 x VCM below the midpoint
-XRL2 ladder_mid ladder_low VSS sky130_fd_pr__res_high_po W=0.35 L=28
+* upper knee, 0.36 x VCM above the midpoint
+XRL1 ladder_top ladder_mid VSS sky130_fd_pr__res_high_po W=0.35 L=25
+* lower knee, 0.36 x VCM below the midpoint
+XRL2 ladder_mid ladder_low VSS sky130_fd_pr__res_high_po W=0.35 L=25
 * ladder foot, midpoint held at VCM
-XRL3 ladder_low VSS VSS sky130_fd_pr__res_high_po W=0.35 L=43.5
+XRL3 ladder_low VSS VSS sky130_fd_pr__res_high_po W=0.35 L=44.5
 * replica current, P share
-XMR1 level_low load_gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMR1 level_low drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * replica current, N share
-XMR2 level_low load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMR2 level_low load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10.5 L=0.35 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 * replica of the lower clamp, 1/8 of its width
 XMR3 level_low level_low ladder_low VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * takes the replica current back out of the ladder

@@ -9,7 +9,7 @@
 * I and Q equal near the 8 MHz code
 XR1 W N2 VSS sky130_fd_pr__res_high_po W=1.41 L=20.1
 
-* C1 array, 26 units, 30 % over C2 for a sure start at code 0
+* C1 array, 28 units, 40 % over C2 for a sure start at code 0
 
 * C1 unit
 XC1_0 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
@@ -63,6 +63,10 @@ XC1_23 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
 XC1_24 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
 * C1 unit
 XC1_25 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
+* C1 unit
+XC1_26 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
+* C1 unit
+XC1_27 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
 
 * C2 array
 
