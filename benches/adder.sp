@@ -1,12 +1,17 @@
-adder bench: closed-loop response of the adder from Y1 to W
+adder bench: gains, output resistance, swing and stability of the adder
 * ---------------------------------------------------------------------------
-* adder.sp : adder stability from its closed-loop peaking
+* adder.sp : adder gains, swing and closed-loop peaking
 * ---------------------------------------------------------------------------
 *
 * The adder's unity feedback is inside aq_adder, so its margin is read from
 * the closed-loop response Y1 to W. A second-order loop peaks by 1.3 dB at
 * 60 deg of phase margin and by 3 dB near 45 deg. W carries its real load: the
 * OTA input of aq_ddta at code 42 and R into C2 of aq_rc.
+*
+* Gains are read as W - VCM, because VCM comes from aq_bias through a high
+* impedance and moves with the gate charge of Y2. The 8 MHz figures split W
+* into an open-circuit source (a1, a3, lag) and its output impedance Rs,
+* measured with a test current at W. The OTA gates stay part of that source.
 
 * supply and enable
 Vdd   vdd  0    {vdd}
@@ -23,19 +28,34 @@ Rc1   c1   vdd  1k
 Rc0   c0   0    1k
 Xdac  vdd 0 en c6 c5 c4 c3 c2 c1 c0 iref t7 t6 t5 t4 t3 t2 t1 t0 aq_dac
 
-* DDTA with Y1 driven about VCM, Y3 on VCM, OTA outputs into 10 kOhm
-Vin   y1   vcm  dc 0 ac 1
-Xddta vdd 0 en y1 vcm vcm vcm vbn t7 t6 t5 t4 t3 t2 t1 t0 w op on aq_ddta
-Ron   on   vcm  10k
-Rop   op   vcm  10k
+* DDTA with Y1 and Y3 driven about VCM, OTA outputs into 10 kOhm
+* The OTA outputs end on a buffered copy of VCM, so their current stays off
+* VCM in the swing sweeps.
+Ecopy vcmc 0    vcm  0  1
+Vin1  y1   vcm  dc 0 ac 1
+Vin3  y3   vcm  dc 0 ac 0
+Xddta vdd 0 en y1 vcm y3 vcm vbn t7 t6 t5 t4 t3 t2 t1 t0 w op on aq_ddta
+Ron   on   vcmc 10k
+Rop   op   vcmc 10k
 
-* R into C2, C1 shorted
-Xrc   0 0 n2 w aq_rc
+* R into C2, C1 shorted, test current at W
+Vsense w    w_rc 0
+Xrc   0 0 n2 w_rc aq_rc
+Itest 0    w    dc 0 ac 0
 
 .control
 set num_threads=1
+
+* ---- DC level with every input at VCM --------------------------------------
+op
+let w_dc_v      = v(w)
+let w_offset_mv = (v(w) - v(vcm)) * 1e3
+echo "w_dc_v = $&w_dc_v"
+echo "w_offset_mv = $&w_offset_mv"
+
+* ---- Y1 to W: curve and peaking --------------------------------------------
 ac dec 40 100k 2g
-let gain = db(v(w))
+let gain = db(v(w) - v(vcm))
 let dc_gain = gain[0]
 let peaking = vecmax(gain) - dc_gain
 meas ac f3db when gain=dc_gain-3 fall=1
@@ -43,6 +63,60 @@ let f3db_mhz = f3db / 1e6
 echo "dc_gain_db = $&dc_gain"
 echo "peaking_db = $&peaking"
 echo "f3db_mhz = $&f3db_mhz"
+
+* ---- gains at 100 kHz and 8 MHz, loaded ------------------------------------
+ac lin 3 100k 8meg
+let out1     = v(w) - v(vcm)
+let load1    = i(vsense)
+let gain_y1  = mag(out1[0])
+let loaded_8mhz = mag(out1[2])
+
+alter vin1 acmag = 0
+alter vin3 acmag = 1
+ac lin 3 100k 8meg
+let out3     = v(w) - v(vcm)
+let load3    = i(vsense)
+let gain_y3  = mag(out3[0])
+let gain_y3_db   = db(gain_y3)
+let mismatch_pct = (ac2.gain_y1 / gain_y3 - 1) * 100
+echo "gain_y3_db = $&gain_y3_db"
+echo "mismatch_pct = $&mismatch_pct"
+echo "loaded_8mhz = $&ac2.loaded_8mhz"
+
+* ---- output impedance and open-circuit gains at 8 MHz ----------------------
+alter vin3 acmag = 0
+alter itest acmag = 1
+ac lin 3 100k 8meg
+let zs   = (v(w) - v(vcm)) / (1 - i(vsense))
+let zs8  = zs[2]
+let rs_ohm = real(zs8)
+let open1  = ac2.out1[2] + zs8 * ac2.load1[2]
+let open3  = ac3.out3[2] + zs8 * ac3.load3[2]
+let a1_8mhz = mag(open1)
+let a3_8mhz = mag(open3)
+let lag_8mhz_deg = -180 / pi * cph(open1)
+let mismatch_8mhz_pct = (a1_8mhz / a3_8mhz - 1) * 100
+echo "rs_ohm = $&rs_ohm"
+echo "a1_8mhz = $&a1_8mhz"
+echo "a3_8mhz = $&a3_8mhz"
+echo "mismatch_8mhz_pct = $&mismatch_8mhz_pct"
+echo "lag_8mhz_deg = $&lag_8mhz_deg"
+
+* ---- swing: W over VCM +-0.3 V from Y1, then from Y3 -----------------------
+* The lowest slope dW/dY over each sweep shows a device leaving saturation.
+dc vin1 -0.3 0.3 0.01
+let slope1 = deriv(v(w))
+let swing_y1_min = vecmin(slope1)
+let w_low_v  = v(w)[0]
+let w_high_v = v(w)[length(v(w)) - 1]
+echo "swing_y1_min = $&swing_y1_min"
+echo "w_low_v = $&w_low_v"
+echo "w_high_v = $&w_high_v"
+
+dc vin3 -0.3 0.3 0.01
+let slope3 = deriv(v(w))
+let swing_y3_min = vecmin(slope3)
+echo "swing_y3_min = $&swing_y3_min"
 .endc
 
 .end
