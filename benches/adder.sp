@@ -53,6 +53,11 @@ let w_offset_mv = (v(w) - v(vcm)) * 1e3
 echo "w_dc_v = $&w_dc_v"
 echo "w_offset_mv = $&w_offset_mv"
 
+* Every adder branch returns through the two load PMOS, so their drain
+* currents are the adder's supply current.
+let idd_ua = (abs(@m.xddta.xadder.xm5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xddta.xadder.xm6.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+echo "idd_ua = $&idd_ua"
+
 * ---- Y1 to W: curve and peaking --------------------------------------------
 ac dec 40 100k 2g
 let gain = db(v(w) - v(vcm))
@@ -102,9 +107,10 @@ echo "a3_8mhz = $&a3_8mhz"
 echo "mismatch_8mhz_pct = $&mismatch_8mhz_pct"
 echo "lag_8mhz_deg = $&lag_8mhz_deg"
 
-* ---- swing: W over VCM +-0.3 V from Y1, then from Y3 -----------------------
-* The lowest slope dW/dY over each sweep shows a device leaving saturation.
-dc vin1 -0.3 0.3 0.01
+* ---- swing: W over VCM +-0.35 V from Y1, then from Y3 ----------------------
+* The lowest slope dW/dY over each sweep shows a device leaving saturation or
+* a pair running out of tail current.
+dc vin1 -0.35 0.35 0.01
 let slope1 = deriv(v(w))
 let swing_y1_min = vecmin(slope1)
 let w_low_v  = v(w)[0]
@@ -113,7 +119,7 @@ echo "swing_y1_min = $&swing_y1_min"
 echo "w_low_v = $&w_low_v"
 echo "w_high_v = $&w_high_v"
 
-dc vin3 -0.3 0.3 0.01
+dc vin3 -0.35 0.35 0.01
 let slope3 = deriv(v(w))
 let swing_y3_min = vecmin(slope3)
 echo "swing_y3_min = $&swing_y3_min"
