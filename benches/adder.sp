@@ -53,9 +53,11 @@ let w_offset_mv = (v(w) - v(vcm)) * 1e3
 echo "w_dc_v = $&w_dc_v"
 echo "w_offset_mv = $&w_offset_mv"
 
-* Every adder branch returns through the two load PMOS, so their drain
-* currents are the adder's supply current.
-let idd_ua = (abs(@m.xddta.xadder.xm5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xddta.xadder.xm6.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+* Every adder branch returns to VDD through its PMOS, so their drain currents
+* add up to the adder's supply current.
+let idd_lvt = abs(@m.xddta.xadder.xml1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xddta.xadder.xml2.msky130_fd_pr__pfet_01v8_lvt[id])
+let idd_bias = abs(@m.xddta.xadder.xmb2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms4.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = (idd_lvt + idd_bias) * 1e6
 echo "idd_ua = $&idd_ua"
 
 * ---- Y1 to W: curve and peaking --------------------------------------------
@@ -84,6 +86,8 @@ let load3    = i(vsense)
 let gain_y3  = mag(out3[0])
 let gain_y3_db   = db(gain_y3)
 let mismatch_pct = (ac2.gain_y1 / gain_y3 - 1) * 100
+echo "gain_y1 = $&ac2.gain_y1"
+echo "gain_y3 = $&gain_y3"
 echo "gain_y3_db = $&gain_y3_db"
 echo "mismatch_pct = $&mismatch_pct"
 echo "loaded_8mhz = $&ac2.loaded_8mhz"
@@ -109,20 +113,33 @@ echo "lag_8mhz_deg = $&lag_8mhz_deg"
 
 * ---- swing: W over VCM +-0.35 V from Y1, then from Y3 ----------------------
 * The lowest slope dW/dY over each sweep shows a device leaving saturation or
-* a pair running out of tail current.
+* a follower running out of headroom. The ends are read against VCM, so an
+* ideal adder gives -350 and 350 mV.
 dc vin1 -0.35 0.35 0.01
+let wide1 = v(w) - v(vcm)
 let slope1 = deriv(v(w))
 let swing_y1_min = vecmin(slope1)
+let last1 = length(wide1) - 1
 let w_low_v  = v(w)[0]
-let w_high_v = v(w)[length(v(w)) - 1]
+let w_high_v = v(w)[last1]
+let w_low_y1_mv  = wide1[0] * 1e3
+let w_high_y1_mv = wide1[last1] * 1e3
 echo "swing_y1_min = $&swing_y1_min"
 echo "w_low_v = $&w_low_v"
 echo "w_high_v = $&w_high_v"
+echo "w_low_y1_mv = $&w_low_y1_mv"
+echo "w_high_y1_mv = $&w_high_y1_mv"
 
 dc vin3 -0.35 0.35 0.01
+let wide3 = v(w) - v(vcm)
 let slope3 = deriv(v(w))
 let swing_y3_min = vecmin(slope3)
+let last3 = length(wide3) - 1
+let w_low_y3_mv  = wide3[0] * 1e3
+let w_high_y3_mv = wide3[last3] * 1e3
 echo "swing_y3_min = $&swing_y3_min"
+echo "w_low_y3_mv = $&w_low_y3_mv"
+echo "w_high_y3_mv = $&w_high_y3_mv"
 .endc
 
 .end
