@@ -53,11 +53,11 @@ let w_offset_mv = (v(w) - v(vcm)) * 1e3
 echo "w_dc_v = $&w_dc_v"
 echo "w_offset_mv = $&w_offset_mv"
 
-* Every adder branch returns to VDD through its PMOS, so their drain currents
-* add up to the adder's supply current.
-let idd_lvt = abs(@m.xddta.xadder.xml1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xddta.xadder.xml2.msky130_fd_pr__pfet_01v8_lvt[id])
-let idd_bias = abs(@m.xddta.xadder.xmb2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xddta.xadder.xms4.msky130_fd_pr__pfet_01v8[id])
-let idd_ua = (idd_lvt + idd_bias) * 1e6
+* Both stages return to VDD through their PMOS loads, so the load mirror and
+* the output device carry the adder's supply current.
+let idd_load = abs(@m.xddta.xadder.xm9.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xddta.xadder.xm10.msky130_fd_pr__pfet_01v8_lvt[id])
+let idd_out = abs(@m.xddta.xadder.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
+let idd_ua = (idd_load + idd_out) * 1e6
 echo "idd_ua = $&idd_ua"
 
 * ---- Y1 to W: curve and peaking --------------------------------------------
