@@ -1,46 +1,37 @@
 adder bench: gains, output resistance, swing and stability of the adder
 * ---------------------------------------------------------------------------
-* adder.sp : adder gains, swing and closed-loop peaking
+* adder.sp : adder gains, swing and closed-loop peaking of the drawn DDTA
 * ---------------------------------------------------------------------------
 *
 * The adder's unity feedback is inside aq_adder, so its margin is read from
 * the closed-loop response Y1 to W. A second-order loop peaks by 1.3 dB at
 * 60 deg of phase margin and by 3 dB near 45 deg. W carries its real load: the
-* OTA input of aq_ddta at code 42 and R into C2 of aq_rc.
+* OTA input of aq_ddta at code 42 and R into C2, here as their schematic
+* values (R1 res_high_po 1.41 x 30 um about 6.9 kOhm, C2 20 units of
+* 9.4 um about 3.6 pF). The DDTA is judged alone, so its bias, its DAC slices
+* and VCM come from the bench through real impedances (core_feed).
 *
-* Gains are read as W - VCM, because VCM comes from aq_bias through a high
-* impedance and moves with the gate charge of Y2. The 8 MHz figures split W
-* into an open-circuit source (a1, a3, lag) and its output impedance Rs,
-* measured with a test current at W. The OTA gates stay part of that source.
+* Gains are read as W - VCM. The 8 MHz figures split W into an open-circuit
+* source (a1, a3, lag) and its output impedance Rs, measured with a test
+* current at W. The OTA gates stay part of that source.
 
-* supply and enable
-Vdd   vdd  0    {vdd}
-Ren   vdd  en   1k
-
-* bias and DAC at code 42
-Xbias vdd 0 en iref vbn vcm aq_bias
-Rc6   c6   0    1k
-Rc5   c5   vdd  1k
-Rc4   c4   0    1k
-Rc3   c3   vdd  1k
-Rc2   c2   0    1k
-Rc1   c1   vdd  1k
-Rc0   c0   0    1k
-Xdac  vdd 0 en c6 c5 c4 c3 c2 c1 c0 iref t7 t6 t5 t4 t3 t2 t1 t0 aq_dac
+.param code=42 ten=-1u
+.include core_feed.spice
 
 * DDTA with Y1 and Y3 driven about VCM, OTA outputs into 10 kOhm
 * The OTA outputs end on a buffered copy of VCM, so their current stays off
 * VCM in the swing sweeps.
-Ecopy vcmc 0    vcm  0  1
-Vin1  y1   vcm  dc 0 ac 1
-Vin3  y3   vcm  dc 0 ac 0
-Xddta vdd 0 en y1 vcm y3 vcm vbn t7 t6 t5 t4 t3 t2 t1 t0 w op on aq_ddta
+Ecopy vcmc 0    VCM  0  1
+Vin1  y1   VCM  dc 0 ac 1
+Vin3  y3   VCM  dc 0 ac 0
+Xddta VDD 0 EN y1 VCM y3 VCM VBN IT[7] IT[6] IT[5] IT[4] IT[3] IT[2] IT[1] IT[0] w op on aq_ddta
 Ron   on   vcmc 10k
 Rop   op   vcmc 10k
 
-* R into C2, C1 shorted, test current at W
+* R into C2, test current at W
 Vsense w    w_rc 0
-Xrc   0 0 n2 w_rc aq_rc
+Rrc   w_rc n2   6.9k
+Crc   n2   0    3.6p
 Itest 0    w    dc 0 ac 0
 
 .control
@@ -49,20 +40,14 @@ set num_threads=1
 * ---- DC level with every input at VCM --------------------------------------
 op
 let w_dc_v      = v(w)
-let w_offset_mv = (v(w) - v(vcm)) * 1e3
+let w_offset_mv = (v(w) - v(VCM)) * 1e3
 echo "w_dc_v = $&w_dc_v"
 echo "w_offset_mv = $&w_offset_mv"
 
-* Both stages return to VDD through their PMOS loads, so the load mirror and
-* the output device carry the adder's supply current.
-let idd_load = abs(@m.xddta.xadder.xm9.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xddta.xadder.xm10.msky130_fd_pr__pfet_01v8_lvt[id])
-let idd_out = abs(@m.xddta.xadder.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
-let idd_ua = (idd_load + idd_out) * 1e6
-echo "idd_ua = $&idd_ua"
 
 * ---- Y1 to W: curve and peaking --------------------------------------------
 ac dec 40 100k 2g
-let gain = db(v(w) - v(vcm))
+let gain = db(v(w) - v(VCM))
 let dc_gain = gain[0]
 let peaking = vecmax(gain) - dc_gain
 meas ac f3db when gain=dc_gain-3 fall=1
@@ -73,7 +58,7 @@ echo "f3db_mhz = $&f3db_mhz"
 
 * ---- gains at 100 kHz and 8 MHz, loaded ------------------------------------
 ac lin 3 100k 8meg
-let out1     = v(w) - v(vcm)
+let out1     = v(w) - v(VCM)
 let load1    = i(vsense)
 let gain_y1  = mag(out1[0])
 let loaded_8mhz = mag(out1[2])
@@ -81,7 +66,7 @@ let loaded_8mhz = mag(out1[2])
 alter vin1 acmag = 0
 alter vin3 acmag = 1
 ac lin 3 100k 8meg
-let out3     = v(w) - v(vcm)
+let out3     = v(w) - v(VCM)
 let load3    = i(vsense)
 let gain_y3  = mag(out3[0])
 let gain_y3_db   = db(gain_y3)
@@ -96,7 +81,7 @@ echo "loaded_8mhz = $&ac2.loaded_8mhz"
 alter vin3 acmag = 0
 alter itest acmag = 1
 ac lin 3 100k 8meg
-let zs   = (v(w) - v(vcm)) / (1 - i(vsense))
+let zs   = (v(w) - v(VCM)) / (1 - i(vsense))
 let zs8  = zs[2]
 let rs_ohm = real(zs8)
 let open1  = ac2.out1[2] + zs8 * ac2.load1[2]
@@ -116,7 +101,7 @@ echo "lag_8mhz_deg = $&lag_8mhz_deg"
 * a follower running out of headroom. The ends are read against VCM, so an
 * ideal adder gives -350 and 350 mV.
 dc vin1 -0.35 0.35 0.01
-let wide1 = v(w) - v(vcm)
+let wide1 = v(w) - v(VCM)
 let slope1 = deriv(v(w))
 let swing_y1_min = vecmin(slope1)
 let last1 = length(wide1) - 1
@@ -131,7 +116,7 @@ echo "w_low_y1_mv = $&w_low_y1_mv"
 echo "w_high_y1_mv = $&w_high_y1_mv"
 
 dc vin3 -0.35 0.35 0.01
-let wide3 = v(w) - v(vcm)
+let wide3 = v(w) - v(VCM)
 let slope3 = deriv(v(w))
 let swing_y3_min = vecmin(slope3)
 let last3 = length(wide3) - 1

@@ -99,12 +99,30 @@ set ddta_top 0.0
 # aq_rc : R and the C1/C2 common-centroid array
 # ===========================================================================
 
-# unit MIM 9.6 x 9.6 um, placed on a 12.5 x 11 um pitch
-set unit_c    [device sky130_fd_pr__cap_mim_m3_1 w 9.6 l 9.6]
+# Unit size, unit counts and the resistor length are read from the aq_rc
+# netlist, so the drawn array follows the frequency plan.
+set rc_units {}
+set f [open $netlist_dir/aq_rc.spice]
+foreach line [split [read $f] "\n"] {
+    if {[regexp -nocase {^XC(1|2)_\d+ .* W=([0-9.]+) L=([0-9.]+)} $line -> which w l]} {
+        lappend rc_units $which
+        set unit_w $w
+        set unit_l $l
+    } elseif {[regexp -nocase {^XR1 .* L=([0-9.]+)} $line -> l]} {
+        set r_len $l
+    }
+}
+close $f
+set count_c1 [llength [lsearch -all $rc_units 1]]
+set count_c2 [llength [lsearch -all $rc_units 2]]
+if {$unit_w != $unit_l || $unit_w > 10.0 || ($count_c1 + $count_c2) > 48 || $count_c1 % 2 || $count_c2 % 2} {
+    error "core.tcl: aq_rc units ($count_c1 + $count_c2 of $unit_w um) do not fit the 6 x 8 array"
+}
+
+# unit MIM, placed on a 12.5 x 11 um pitch
+set unit_c    [device sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_l]
 set pitch_x   12.5
 set pitch_y   11.0
-set count_c1  26
-set count_c2  20
 
 # inner array, a border of dummies around it
 set rows      6
@@ -147,7 +165,7 @@ for {set r 0} {$r < $all_rows} {incr r} {
         set unit_net($r,$c) $net
         if {$net eq "VSS"} {
             # dummy top plate onto its own bottom-plate strip
-            rect metal4 [expr {$x + 3.8}] [expr {$y - 1.0}] [expr {$x + 5.3}] [expr {$y + 1.0}]
+            rect metal4 [expr {$x + $unit_w / 2.0 - 1.0}] [expr {$y - 1.0}] [expr {$x + $unit_w / 2.0 + 0.5}] [expr {$y + 1.0}]
         }
     }
 }
@@ -180,12 +198,12 @@ rect metal5 [expr {$trunk_n1 - 0.8}] $trunk_bottom [expr {$trunk_n1 + 0.8}] $tru
 rect metal5 [expr {$trunk_n2 - 0.8}] $trunk_bottom [expr {$trunk_n2 + 0.8}] $trunk_top
 
 # resistor N2 to W, right of the array, in a substrate ring
-set unit_r [device sky130_fd_pr__res_high_po_1p41 l 20.1 guard 1]
+set unit_r [device sky130_fd_pr__res_high_po_1p41 l $r_len guard 1]
 set rx [expr {$trunk_n2 + 6.0}]
 set ry [expr {($all_rows - 1) * $pitch_y / 2.0}]
 put $unit_r r1 $rx $ry
-set r_head [expr {$ry + 11.05}]
-set r_foot [expr {$ry - 11.05}]
+set r_head [expr {$ry + $r_len / 2.0 + 1.0}]
+set r_foot [expr {$ry - $r_len / 2.0 - 1.0}]
 stack $rx $r_head 1 5
 rect metal5 [expr {$trunk_n2 - 0.8}] [expr {$r_head - 0.8}] [expr {$rx + 0.8}] [expr {$r_head + 0.8}]
 stack $rx $r_foot 1 5
@@ -197,7 +215,7 @@ rect metal5 [expr {$trunk_n2 - 0.8}] $port_y [expr {$trunk_n2 + 0.8}] $trunk_bot
 rect metal5 [expr {$rx - 0.8}] $port_y [expr {$rx + 0.8}] $r_foot
 
 # substrate ring to the VSS sheet
-set tap_y [expr {$ry + 12.62}]
+set tap_y [expr {$ry + $r_len / 2.0 + 2.57}]
 rect viali [expr {$rx - 0.5}] [expr {$tap_y - 0.085}] [expr {$rx + 0.5}] [expr {$tap_y + 0.085}]
 rect metal1 [expr {$rx - 0.6}] [expr {$tap_y - 0.2}] [expr {$rx + 0.6}] [expr {$tap_y + 0.2}]
 stack [expr {$rx - 2.5}] [expr {$tap_y + 2.0}] 1 3
