@@ -82,6 +82,29 @@ def range_():
     report(figures)
 
 
+def reach():
+    # Each code must end in a sustained oscillation: a flat line or a
+    # ring-down is a failed run, never a low figure.
+    start, stop = 14e-6, 24e-6
+    figures = {}
+    amp_min = math.inf
+    thd_max = 0.0
+    for code in (0, 64, 127):
+        t, i, q = waves(f"reach{code}.raw")
+        for name, wave in (("I", i), ("Q", q)):
+            if not signal.settled(t, wave, 20e-6, stop, MIN_AMPLITUDE_V, FLAT_PCT):
+                raise signal.MeasurementError(
+                    f"{name} output at code {code} is not a sustained oscillation of "
+                    f"{MIN_AMPLITUDE_V * 1e3:.0f} mV or more at the end of the run")
+        if code != 64:
+            figures[f"f_code{code}_mhz"] = signal.frequency(t, i, start, stop) / 1e6
+        amp_min = min(amp_min, envelope_min(t, i, start, stop), envelope_min(t, q, start, stop))
+        thd_max = max(thd_max, signal.thd_pct(t, i, start, stop))
+    figures["amp_min_mv"] = amp_min * 1e3
+    figures["thd_i_max_pct"] = thd_max
+    report(figures)
+
+
 def step():
     t, i, _ = waves("step.raw")
     frequency = {}
@@ -124,7 +147,7 @@ def core():
     report({"t90_us": worst * 1e6})
 
 
-BENCHES = {"osc": osc, "range": range_, "step": step, "startup": startup, "core": core}
+BENCHES = {"osc": osc, "range": range_, "reach": reach, "step": step, "startup": startup, "core": core}
 
 
 def main():

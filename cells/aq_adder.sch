@@ -156,9 +156,9 @@ C {lab_pin.sym} 740 570 0 0 {name=l63 sig_type=std_logic lab=comp}
 N 720 520 700 520 {lab=VSS}
 C {lab_pin.sym} 700 520 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {zero nulling resistor} 770 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 520 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=21 L=21 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 520 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=25 L=25 MF=1}
 N 1060 490 1060 470 {lab=comp}
 C {lab_pin.sym} 1060 470 0 0 {name=l65 sig_type=std_logic lab=comp}
 N 1060 550 1060 570 {lab=W}
 C {lab_pin.sym} 1060 570 0 0 {name=l66 sig_type=std_logic lab=W}
-T {Miller capacitor, about 0.9 pF: peaking under 2 dB at tt, ss_cold, ff_hot} 1090 560 0 0 0.15 0.15 {}
+T {Miller capacitor, about 1.25 pF: the extracted aq_ddta peaks 5.0 dB at ff_hot with 21 um, so 25 um} 1090 560 0 0 0.15 0.15 {}

@@ -45,7 +45,7 @@ XM7 W out_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=81 L=1.5 nf=1 ad=23.49 as=23.4
 XM8 W VBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * zero nulling resistor
 XR1 out_a comp VSS sky130_fd_pr__res_high_po W=1.41 L=14
-* Miller capacitor, about 0.9 pF: peaking under 2 dB at tt, ss_cold, ff_hot
-XC1 comp W sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+* Miller capacitor, about 1.25 pF: the extracted aq_ddta peaks 5.0 dB at ff_hot with 21 um, so 25 um
+XC1 comp W sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 .ends aq_adder
