@@ -57,7 +57,7 @@ pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration runs whole, even after one fails.
-signoff: netlist layout
+signoff: netlist pex
 	@status=0; for config in aq_ddta aq_core arago_quad; do \
 	    signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
@@ -98,12 +98,20 @@ lvs: layout
 	signoff run signoff/aq_ddta.toml --only lvs
 	signoff run signoff/aq_core.toml --only lvs
 
+# Magic's netlists (build/magic), then the same with parallel unit
+# transistors merged (layout/merge.py, build/merged), which the sign-off
+# configurations list as their extraction; signoff extract checks each
+# against its schematic and Magic's capacitance.
 pex: layout
+	signoff extract signoff/extract.toml aq_ddta aq_core --to build/magic
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge.py build/magic/aq_ddta.spice build/merged/aq_ddta.spice
+	$(PYTHON) layout/merge.py build/magic/aq_core.spice build/merged/aq_core.spice
 	signoff extract signoff/aq_ddta.toml aq_ddta
 	signoff extract signoff/aq_core.toml aq_core
 
 layout-plot: pex
-	$(PYTHON_EXE) layout/plot.py build/extracted/aq_core.gds doc/plots/core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/magic/aq_core.gds doc/plots/core_layout.png
 
 # ---- not built yet --------------------------------------------------------
 

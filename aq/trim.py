@@ -35,7 +35,7 @@ COMMAND_TIMEOUT_S = 900
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ("aq_bias", "aq_dac", "aq_buf")
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "aq_core.spice"
+EXTRACTED_CORE = ROOT / "build" / "merged" / "aq_core.spice"
 
 
 class TrimError(RuntimeError):

@@ -373,231 +373,237 @@ C {lab_pin.sym} 1720 1350 0 0 {name=l154 sig_type=std_logic lab=VSS}
 N 1720 1300 1760 1300 {lab=VSS}
 C {lab_pin.sym} 1760 1300 0 0 {name=l155 sig_type=std_logic lab=VSS}
 T {OP sink, 1:1 with the diode} 1730 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1560 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=26 L=26 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1560 0 0 {name=CF1 model=cap_mim_m3_1 spiceprefix=X W=23.35 L=23.35 MF=1}
 N 100 1530 100 1510 {lab=load_gn}
 C {lab_pin.sym} 100 1510 0 0 {name=l156 sig_type=std_logic lab=load_gn}
 N 100 1590 100 1610 {lab=INP}
 C {lab_pin.sym} 100 1610 0 0 {name=l157 sig_type=std_logic lab=INP}
-T {the mirror lag to within 0.4 deg at 8 MHz over the three corners.} 130 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1560 0 0 {name=MQ1 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
-N 440 1590 440 1610 {lab=tail_top}
-C {lab_pin.sym} 440 1610 0 0 {name=l158 sig_type=std_logic lab=tail_top}
-N 400 1560 380 1560 {lab=drain_p}
-C {lab_pin.sym} 380 1560 0 0 {name=l159 sig_type=std_logic lab=drain_p}
-N 440 1530 440 1510 {lab=VDD}
-C {lab_pin.sym} 440 1510 0 0 {name=l160 sig_type=std_logic lab=VDD}
-N 440 1560 480 1560 {lab=VDD}
-C {lab_pin.sym} 480 1560 0 0 {name=l161 sig_type=std_logic lab=VDD}
-T {copy of the P load} 450 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1560 0 0 {name=MQ2 model=pfet_01v8_lvt spiceprefix=X W=10.5 L=0.35 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 mult=1}
+T {at most 30 um on a side, so the lead is two halves.} 130 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1560 0 0 {name=CF2 model=cap_mim_m3_1 spiceprefix=X W=23.35 L=23.35 MF=1}
+N 420 1530 420 1510 {lab=load_gn}
+C {lab_pin.sym} 420 1510 0 0 {name=l158 sig_type=std_logic lab=load_gn}
+N 420 1590 420 1610 {lab=INP}
+C {lab_pin.sym} 420 1610 0 0 {name=l159 sig_type=std_logic lab=INP}
+T {second half of the lead} 450 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1560 0 0 {name=MQ1 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
 N 760 1590 760 1610 {lab=tail_top}
-C {lab_pin.sym} 760 1610 0 0 {name=l162 sig_type=std_logic lab=tail_top}
-N 720 1560 700 1560 {lab=load_gn}
-C {lab_pin.sym} 700 1560 0 0 {name=l163 sig_type=std_logic lab=load_gn}
+C {lab_pin.sym} 760 1610 0 0 {name=l160 sig_type=std_logic lab=tail_top}
+N 720 1560 700 1560 {lab=drain_p}
+C {lab_pin.sym} 700 1560 0 0 {name=l161 sig_type=std_logic lab=drain_p}
 N 760 1530 760 1510 {lab=VDD}
-C {lab_pin.sym} 760 1510 0 0 {name=l164 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 1510 0 0 {name=l162 sig_type=std_logic lab=VDD}
 N 760 1560 800 1560 {lab=VDD}
-C {lab_pin.sym} 800 1560 0 0 {name=l165 sig_type=std_logic lab=VDD}
-T {copy of the N load} 770 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1560 0 0 {name=MQ5 model=nfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
-N 1080 1530 1080 1510 {lab=tail_top}
-C {lab_pin.sym} 1080 1510 0 0 {name=l166 sig_type=std_logic lab=tail_top}
-N 1040 1560 1020 1560 {lab=tail_top}
-C {lab_pin.sym} 1020 1560 0 0 {name=l167 sig_type=std_logic lab=tail_top}
-N 1080 1590 1080 1610 {lab=tail_copy}
-C {lab_pin.sym} 1080 1610 0 0 {name=l168 sig_type=std_logic lab=tail_copy}
-N 1080 1560 1120 1560 {lab=VSS}
-C {lab_pin.sym} 1120 1560 0 0 {name=l169 sig_type=std_logic lab=VSS}
-T {replica of the lower clamp replica} 1090 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1560 0 0 {name=MQ3 model=nfet_01v8 spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
-N 1400 1530 1400 1510 {lab=tail_copy}
-C {lab_pin.sym} 1400 1510 0 0 {name=l170 sig_type=std_logic lab=tail_copy}
-N 1360 1560 1340 1560 {lab=tail_copy}
-C {lab_pin.sym} 1340 1560 0 0 {name=l171 sig_type=std_logic lab=tail_copy}
-N 1400 1590 1400 1610 {lab=VSS}
-C {lab_pin.sym} 1400 1610 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 1560 0 0 {name=l163 sig_type=std_logic lab=VDD}
+T {copy of the P load} 770 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1560 0 0 {name=MQ2 model=pfet_01v8_lvt spiceprefix=X W=10.5 L=0.35 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 mult=1}
+N 1080 1590 1080 1610 {lab=tail_top}
+C {lab_pin.sym} 1080 1610 0 0 {name=l164 sig_type=std_logic lab=tail_top}
+N 1040 1560 1020 1560 {lab=load_gn}
+C {lab_pin.sym} 1020 1560 0 0 {name=l165 sig_type=std_logic lab=load_gn}
+N 1080 1530 1080 1510 {lab=VDD}
+C {lab_pin.sym} 1080 1510 0 0 {name=l166 sig_type=std_logic lab=VDD}
+N 1080 1560 1120 1560 {lab=VDD}
+C {lab_pin.sym} 1120 1560 0 0 {name=l167 sig_type=std_logic lab=VDD}
+T {copy of the N load} 1090 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1560 0 0 {name=MQ5 model=nfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
+N 1400 1530 1400 1510 {lab=tail_top}
+C {lab_pin.sym} 1400 1510 0 0 {name=l168 sig_type=std_logic lab=tail_top}
+N 1360 1560 1340 1560 {lab=tail_top}
+C {lab_pin.sym} 1340 1560 0 0 {name=l169 sig_type=std_logic lab=tail_top}
+N 1400 1590 1400 1610 {lab=tail_copy}
+C {lab_pin.sym} 1400 1610 0 0 {name=l170 sig_type=std_logic lab=tail_copy}
 N 1400 1560 1440 1560 {lab=VSS}
-C {lab_pin.sym} 1440 1560 0 0 {name=l173 sig_type=std_logic lab=VSS}
-T {tail share diode, I_tail / 8} 1410 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1560 0 0 {name=MQ4 model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
-N 1720 1530 1720 1510 {lab=amp_tail}
-C {lab_pin.sym} 1720 1510 0 0 {name=l174 sig_type=std_logic lab=amp_tail}
+C {lab_pin.sym} 1440 1560 0 0 {name=l171 sig_type=std_logic lab=VSS}
+T {replica of the lower clamp replica} 1410 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1560 0 0 {name=MQ3 model=nfet_01v8 spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
+N 1720 1530 1720 1510 {lab=tail_copy}
+C {lab_pin.sym} 1720 1510 0 0 {name=l172 sig_type=std_logic lab=tail_copy}
 N 1680 1560 1660 1560 {lab=tail_copy}
-C {lab_pin.sym} 1660 1560 0 0 {name=l175 sig_type=std_logic lab=tail_copy}
+C {lab_pin.sym} 1660 1560 0 0 {name=l173 sig_type=std_logic lab=tail_copy}
 N 1720 1590 1720 1610 {lab=VSS}
-C {lab_pin.sym} 1720 1610 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 1610 0 0 {name=l174 sig_type=std_logic lab=VSS}
 N 1720 1560 1760 1560 {lab=VSS}
-C {lab_pin.sym} 1760 1560 0 0 {name=l177 sig_type=std_logic lab=VSS}
-T {half share, ladder amplifier} 1730 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1820 0 0 {name=MA1 model=nfet_01v8_lvt spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
-N 120 1790 120 1770 {lab=amp_out}
-C {lab_pin.sym} 120 1770 0 0 {name=l178 sig_type=std_logic lab=amp_out}
-N 80 1820 60 1820 {lab=INN}
-C {lab_pin.sym} 60 1820 0 0 {name=l179 sig_type=std_logic lab=INN}
-N 120 1850 120 1870 {lab=amp_tail}
-C {lab_pin.sym} 120 1870 0 0 {name=l180 sig_type=std_logic lab=amp_tail}
+C {lab_pin.sym} 1760 1560 0 0 {name=l175 sig_type=std_logic lab=VSS}
+T {tail share diode, I_tail / 8} 1730 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1820 0 0 {name=MQ4 model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+N 120 1790 120 1770 {lab=amp_tail}
+C {lab_pin.sym} 120 1770 0 0 {name=l176 sig_type=std_logic lab=amp_tail}
+N 80 1820 60 1820 {lab=tail_copy}
+C {lab_pin.sym} 60 1820 0 0 {name=l177 sig_type=std_logic lab=tail_copy}
+N 120 1850 120 1870 {lab=VSS}
+C {lab_pin.sym} 120 1870 0 0 {name=l178 sig_type=std_logic lab=VSS}
 N 120 1820 160 1820 {lab=VSS}
-C {lab_pin.sym} 160 1820 0 0 {name=l181 sig_type=std_logic lab=VSS}
-T {senses VCM} 130 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1820 0 0 {name=MA2 model=nfet_01v8_lvt spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
-N 440 1790 440 1770 {lab=amp_mirror}
-C {lab_pin.sym} 440 1770 0 0 {name=l182 sig_type=std_logic lab=amp_mirror}
-N 400 1820 380 1820 {lab=ladder_mid}
-C {lab_pin.sym} 380 1820 0 0 {name=l183 sig_type=std_logic lab=ladder_mid}
+C {lab_pin.sym} 160 1820 0 0 {name=l179 sig_type=std_logic lab=VSS}
+T {half share, ladder amplifier} 130 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1820 0 0 {name=MA1 model=nfet_01v8_lvt spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 440 1790 440 1770 {lab=amp_out}
+C {lab_pin.sym} 440 1770 0 0 {name=l180 sig_type=std_logic lab=amp_out}
+N 400 1820 380 1820 {lab=INN}
+C {lab_pin.sym} 380 1820 0 0 {name=l181 sig_type=std_logic lab=INN}
 N 440 1850 440 1870 {lab=amp_tail}
-C {lab_pin.sym} 440 1870 0 0 {name=l184 sig_type=std_logic lab=amp_tail}
+C {lab_pin.sym} 440 1870 0 0 {name=l182 sig_type=std_logic lab=amp_tail}
 N 440 1820 480 1820 {lab=VSS}
-C {lab_pin.sym} 480 1820 0 0 {name=l185 sig_type=std_logic lab=VSS}
-T {senses the ladder midpoint} 450 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1820 0 0 {name=MA3 model=pfet_01v8_lvt spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
-N 760 1850 760 1870 {lab=amp_mirror}
-C {lab_pin.sym} 760 1870 0 0 {name=l186 sig_type=std_logic lab=amp_mirror}
-N 720 1820 700 1820 {lab=amp_mirror}
-C {lab_pin.sym} 700 1820 0 0 {name=l187 sig_type=std_logic lab=amp_mirror}
-N 760 1790 760 1770 {lab=VDD}
-C {lab_pin.sym} 760 1770 0 0 {name=l188 sig_type=std_logic lab=VDD}
-N 760 1820 800 1820 {lab=VDD}
-C {lab_pin.sym} 800 1820 0 0 {name=l189 sig_type=std_logic lab=VDD}
-T {mirror load} 770 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1820 0 0 {name=MA4 model=pfet_01v8_lvt spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
-N 1080 1850 1080 1870 {lab=amp_out}
-C {lab_pin.sym} 1080 1870 0 0 {name=l190 sig_type=std_logic lab=amp_out}
+C {lab_pin.sym} 480 1820 0 0 {name=l183 sig_type=std_logic lab=VSS}
+T {senses VCM} 450 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1820 0 0 {name=MA2 model=nfet_01v8_lvt spiceprefix=X W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+N 760 1790 760 1770 {lab=amp_mirror}
+C {lab_pin.sym} 760 1770 0 0 {name=l184 sig_type=std_logic lab=amp_mirror}
+N 720 1820 700 1820 {lab=ladder_mid}
+C {lab_pin.sym} 700 1820 0 0 {name=l185 sig_type=std_logic lab=ladder_mid}
+N 760 1850 760 1870 {lab=amp_tail}
+C {lab_pin.sym} 760 1870 0 0 {name=l186 sig_type=std_logic lab=amp_tail}
+N 760 1820 800 1820 {lab=VSS}
+C {lab_pin.sym} 800 1820 0 0 {name=l187 sig_type=std_logic lab=VSS}
+T {senses the ladder midpoint} 770 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1820 0 0 {name=MA3 model=pfet_01v8_lvt spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
+N 1080 1850 1080 1870 {lab=amp_mirror}
+C {lab_pin.sym} 1080 1870 0 0 {name=l188 sig_type=std_logic lab=amp_mirror}
 N 1040 1820 1020 1820 {lab=amp_mirror}
-C {lab_pin.sym} 1020 1820 0 0 {name=l191 sig_type=std_logic lab=amp_mirror}
+C {lab_pin.sym} 1020 1820 0 0 {name=l189 sig_type=std_logic lab=amp_mirror}
 N 1080 1790 1080 1770 {lab=VDD}
-C {lab_pin.sym} 1080 1770 0 0 {name=l192 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 1770 0 0 {name=l190 sig_type=std_logic lab=VDD}
 N 1080 1820 1120 1820 {lab=VDD}
-C {lab_pin.sym} 1120 1820 0 0 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 1820 0 0 {name=l191 sig_type=std_logic lab=VDD}
 T {mirror load} 1090 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1820 0 0 {name=CA model=cap_mim_m3_1 spiceprefix=X W=10 L=10 MF=1}
-N 1380 1790 1380 1770 {lab=amp_out}
-C {lab_pin.sym} 1380 1770 0 0 {name=l194 sig_type=std_logic lab=amp_out}
-N 1380 1850 1380 1870 {lab=VSS}
-C {lab_pin.sym} 1380 1870 0 0 {name=l195 sig_type=std_logic lab=VSS}
-T {dominant pole of the ladder loop} 1410 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1820 0 0 {name=MA5 model=pfet_01v8_lvt spiceprefix=X W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=4}
-N 1720 1850 1720 1870 {lab=ladder_top}
-C {lab_pin.sym} 1720 1870 0 0 {name=l196 sig_type=std_logic lab=ladder_top}
-N 1680 1820 1660 1820 {lab=amp_out}
-C {lab_pin.sym} 1660 1820 0 0 {name=l197 sig_type=std_logic lab=amp_out}
-N 1720 1790 1720 1770 {lab=VDD}
-C {lab_pin.sym} 1720 1770 0 0 {name=l198 sig_type=std_logic lab=VDD}
-N 1720 1820 1760 1820 {lab=VDD}
-C {lab_pin.sym} 1760 1820 0 0 {name=l199 sig_type=std_logic lab=VDD}
-T {ladder and upper replica supply, up to 60 uA in 0.2 V} 1730 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2080 0 0 {name=RL1 model=res_high_po spiceprefix=X W=0.35 L=25 mult=1}
-N 100 2050 100 2030 {lab=ladder_top}
-C {lab_pin.sym} 100 2030 0 0 {name=l200 sig_type=std_logic lab=ladder_top}
-N 100 2110 100 2130 {lab=ladder_mid}
-C {lab_pin.sym} 100 2130 0 0 {name=l201 sig_type=std_logic lab=ladder_mid}
-N 80 2080 60 2080 {lab=VSS}
-C {lab_pin.sym} 60 2080 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {upper knee, 0.36 x VCM above the midpoint} 130 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RL2 model=res_high_po spiceprefix=X W=0.35 L=25 mult=1}
-N 420 2050 420 2030 {lab=ladder_mid}
-C {lab_pin.sym} 420 2030 0 0 {name=l203 sig_type=std_logic lab=ladder_mid}
-N 420 2110 420 2130 {lab=ladder_low}
-C {lab_pin.sym} 420 2130 0 0 {name=l204 sig_type=std_logic lab=ladder_low}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1820 0 0 {name=MA4 model=pfet_01v8_lvt spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
+N 1400 1850 1400 1870 {lab=amp_out}
+C {lab_pin.sym} 1400 1870 0 0 {name=l192 sig_type=std_logic lab=amp_out}
+N 1360 1820 1340 1820 {lab=amp_mirror}
+C {lab_pin.sym} 1340 1820 0 0 {name=l193 sig_type=std_logic lab=amp_mirror}
+N 1400 1790 1400 1770 {lab=VDD}
+C {lab_pin.sym} 1400 1770 0 0 {name=l194 sig_type=std_logic lab=VDD}
+N 1400 1820 1440 1820 {lab=VDD}
+C {lab_pin.sym} 1440 1820 0 0 {name=l195 sig_type=std_logic lab=VDD}
+T {mirror load} 1410 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1820 0 0 {name=CA model=cap_mim_m3_1 spiceprefix=X W=10 L=10 MF=1}
+N 1700 1790 1700 1770 {lab=amp_out}
+C {lab_pin.sym} 1700 1770 0 0 {name=l196 sig_type=std_logic lab=amp_out}
+N 1700 1850 1700 1870 {lab=VSS}
+C {lab_pin.sym} 1700 1870 0 0 {name=l197 sig_type=std_logic lab=VSS}
+T {dominant pole of the ladder loop} 1730 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2080 0 0 {name=MA5 model=pfet_01v8_lvt spiceprefix=X W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=4}
+N 120 2110 120 2130 {lab=ladder_top}
+C {lab_pin.sym} 120 2130 0 0 {name=l198 sig_type=std_logic lab=ladder_top}
+N 80 2080 60 2080 {lab=amp_out}
+C {lab_pin.sym} 60 2080 0 0 {name=l199 sig_type=std_logic lab=amp_out}
+N 120 2050 120 2030 {lab=VDD}
+C {lab_pin.sym} 120 2030 0 0 {name=l200 sig_type=std_logic lab=VDD}
+N 120 2080 160 2080 {lab=VDD}
+C {lab_pin.sym} 160 2080 0 0 {name=l201 sig_type=std_logic lab=VDD}
+T {ladder and upper replica supply, up to 60 uA in 0.2 V} 130 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RL1 model=res_high_po spiceprefix=X W=0.35 L=25 mult=1}
+N 420 2050 420 2030 {lab=ladder_top}
+C {lab_pin.sym} 420 2030 0 0 {name=l202 sig_type=std_logic lab=ladder_top}
+N 420 2110 420 2130 {lab=ladder_mid}
+C {lab_pin.sym} 420 2130 0 0 {name=l203 sig_type=std_logic lab=ladder_mid}
 N 400 2080 380 2080 {lab=VSS}
-C {lab_pin.sym} 380 2080 0 0 {name=l205 sig_type=std_logic lab=VSS}
-T {lower knee, 0.36 x VCM below the midpoint} 450 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 740 2080 0 0 {name=RL3 model=res_high_po spiceprefix=X W=0.35 L=44.5 mult=1}
-N 740 2050 740 2030 {lab=ladder_low}
-C {lab_pin.sym} 740 2030 0 0 {name=l206 sig_type=std_logic lab=ladder_low}
-N 740 2110 740 2130 {lab=VSS}
-C {lab_pin.sym} 740 2130 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 2080 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {upper knee, 0.30 x VCM above the midpoint} 450 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 740 2080 0 0 {name=RL2 model=res_high_po spiceprefix=X W=0.35 L=25 mult=1}
+N 740 2050 740 2030 {lab=ladder_mid}
+C {lab_pin.sym} 740 2030 0 0 {name=l205 sig_type=std_logic lab=ladder_mid}
+N 740 2110 740 2130 {lab=ladder_low}
+C {lab_pin.sym} 740 2130 0 0 {name=l206 sig_type=std_logic lab=ladder_low}
 N 720 2080 700 2080 {lab=VSS}
-C {lab_pin.sym} 700 2080 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {ladder foot, midpoint held at VCM} 770 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2080 0 0 {name=MR1 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
-N 1080 2110 1080 2130 {lab=level_low}
-C {lab_pin.sym} 1080 2130 0 0 {name=l209 sig_type=std_logic lab=level_low}
-N 1040 2080 1020 2080 {lab=drain_p}
-C {lab_pin.sym} 1020 2080 0 0 {name=l210 sig_type=std_logic lab=drain_p}
-N 1080 2050 1080 2030 {lab=VDD}
-C {lab_pin.sym} 1080 2030 0 0 {name=l211 sig_type=std_logic lab=VDD}
-N 1080 2080 1120 2080 {lab=VDD}
-C {lab_pin.sym} 1120 2080 0 0 {name=l212 sig_type=std_logic lab=VDD}
-T {replica current, P share} 1090 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2080 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X W=10.5 L=0.35 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 mult=1}
+C {lab_pin.sym} 700 2080 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {lower knee, 0.30 x VCM below the midpoint} 770 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 2080 0 0 {name=RL3 model=res_high_po spiceprefix=X W=0.35 L=59.5 mult=1}
+N 1060 2050 1060 2030 {lab=ladder_low}
+C {lab_pin.sym} 1060 2030 0 0 {name=l208 sig_type=std_logic lab=ladder_low}
+N 1060 2110 1060 2130 {lab=VSS}
+C {lab_pin.sym} 1060 2130 0 0 {name=l209 sig_type=std_logic lab=VSS}
+N 1040 2080 1020 2080 {lab=VSS}
+C {lab_pin.sym} 1020 2080 0 0 {name=l210 sig_type=std_logic lab=VSS}
+T {ladder foot, midpoint held at VCM} 1090 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2080 0 0 {name=MR1 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1}
 N 1400 2110 1400 2130 {lab=level_low}
-C {lab_pin.sym} 1400 2130 0 0 {name=l213 sig_type=std_logic lab=level_low}
-N 1360 2080 1340 2080 {lab=load_gn}
-C {lab_pin.sym} 1340 2080 0 0 {name=l214 sig_type=std_logic lab=load_gn}
+C {lab_pin.sym} 1400 2130 0 0 {name=l211 sig_type=std_logic lab=level_low}
+N 1360 2080 1340 2080 {lab=drain_p}
+C {lab_pin.sym} 1340 2080 0 0 {name=l212 sig_type=std_logic lab=drain_p}
 N 1400 2050 1400 2030 {lab=VDD}
-C {lab_pin.sym} 1400 2030 0 0 {name=l215 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 2030 0 0 {name=l213 sig_type=std_logic lab=VDD}
 N 1400 2080 1440 2080 {lab=VDD}
-C {lab_pin.sym} 1440 2080 0 0 {name=l216 sig_type=std_logic lab=VDD}
-T {replica current, N share} 1410 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2080 0 0 {name=MR3 model=nfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
-N 1720 2050 1720 2030 {lab=level_low}
-C {lab_pin.sym} 1720 2030 0 0 {name=l217 sig_type=std_logic lab=level_low}
-N 1680 2080 1660 2080 {lab=level_low}
-C {lab_pin.sym} 1660 2080 0 0 {name=l218 sig_type=std_logic lab=level_low}
-N 1720 2110 1720 2130 {lab=ladder_low}
-C {lab_pin.sym} 1720 2130 0 0 {name=l219 sig_type=std_logic lab=ladder_low}
-N 1720 2080 1760 2080 {lab=VSS}
-C {lab_pin.sym} 1760 2080 0 0 {name=l220 sig_type=std_logic lab=VSS}
-T {replica of the lower clamp, 1/8 of its width} 1730 2120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2340 0 0 {name=MR4 model=nfet_01v8 spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
-N 120 2310 120 2290 {lab=ladder_low}
-C {lab_pin.sym} 120 2290 0 0 {name=l221 sig_type=std_logic lab=ladder_low}
-N 80 2340 60 2340 {lab=tail_copy}
-C {lab_pin.sym} 60 2340 0 0 {name=l222 sig_type=std_logic lab=tail_copy}
-N 120 2370 120 2390 {lab=VSS}
-C {lab_pin.sym} 120 2390 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 2080 0 0 {name=l214 sig_type=std_logic lab=VDD}
+T {replica current, P share} 1410 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2080 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X W=10.5 L=0.35 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 mult=1}
+N 1720 2110 1720 2130 {lab=level_low}
+C {lab_pin.sym} 1720 2130 0 0 {name=l215 sig_type=std_logic lab=level_low}
+N 1680 2080 1660 2080 {lab=load_gn}
+C {lab_pin.sym} 1660 2080 0 0 {name=l216 sig_type=std_logic lab=load_gn}
+N 1720 2050 1720 2030 {lab=VDD}
+C {lab_pin.sym} 1720 2030 0 0 {name=l217 sig_type=std_logic lab=VDD}
+N 1720 2080 1760 2080 {lab=VDD}
+C {lab_pin.sym} 1760 2080 0 0 {name=l218 sig_type=std_logic lab=VDD}
+T {replica current, N share} 1730 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 2340 0 0 {name=MR3 model=nfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
+N 120 2310 120 2290 {lab=level_low}
+C {lab_pin.sym} 120 2290 0 0 {name=l219 sig_type=std_logic lab=level_low}
+N 80 2340 60 2340 {lab=level_low}
+C {lab_pin.sym} 60 2340 0 0 {name=l220 sig_type=std_logic lab=level_low}
+N 120 2370 120 2390 {lab=ladder_low}
+C {lab_pin.sym} 120 2390 0 0 {name=l221 sig_type=std_logic lab=ladder_low}
 N 120 2340 160 2340 {lab=VSS}
-C {lab_pin.sym} 160 2340 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {takes the replica current back out of the ladder} 130 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2340 0 0 {name=MR5 model=pfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
-N 440 2370 440 2390 {lab=level_high}
-C {lab_pin.sym} 440 2390 0 0 {name=l225 sig_type=std_logic lab=level_high}
-N 400 2340 380 2340 {lab=level_high}
-C {lab_pin.sym} 380 2340 0 0 {name=l226 sig_type=std_logic lab=level_high}
-N 440 2310 440 2290 {lab=ladder_top}
-C {lab_pin.sym} 440 2290 0 0 {name=l227 sig_type=std_logic lab=ladder_top}
-N 440 2340 480 2340 {lab=VDD}
-C {lab_pin.sym} 480 2340 0 0 {name=l228 sig_type=std_logic lab=VDD}
-T {replica of the upper clamp, 1/8 of its width} 450 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 2340 0 0 {name=MR6 model=nfet_01v8 spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
-N 760 2310 760 2290 {lab=level_high}
-C {lab_pin.sym} 760 2290 0 0 {name=l229 sig_type=std_logic lab=level_high}
-N 720 2340 700 2340 {lab=tail_copy}
-C {lab_pin.sym} 700 2340 0 0 {name=l230 sig_type=std_logic lab=tail_copy}
-N 760 2370 760 2390 {lab=VSS}
-C {lab_pin.sym} 760 2390 0 0 {name=l231 sig_type=std_logic lab=VSS}
-N 760 2340 800 2340 {lab=VSS}
-C {lab_pin.sym} 800 2340 0 0 {name=l232 sig_type=std_logic lab=VSS}
-T {tail share sink, I_tail / 8} 770 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2340 0 0 {name=CK1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
-N 1060 2310 1060 2290 {lab=level_low}
-C {lab_pin.sym} 1060 2290 0 0 {name=l233 sig_type=std_logic lab=level_low}
-N 1060 2370 1060 2390 {lab=VSS}
-C {lab_pin.sym} 1060 2390 0 0 {name=l234 sig_type=std_logic lab=VSS}
-T {holds the gate against n2 coupling} 1090 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2340 0 0 {name=CK2 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
-N 1380 2310 1380 2290 {lab=level_high}
-C {lab_pin.sym} 1380 2290 0 0 {name=l235 sig_type=std_logic lab=level_high}
+C {lab_pin.sym} 160 2340 0 0 {name=l222 sig_type=std_logic lab=VSS}
+T {replica of the lower clamp, 1/8 of its width} 130 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2340 0 0 {name=MR4 model=nfet_01v8 spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
+N 440 2310 440 2290 {lab=ladder_low}
+C {lab_pin.sym} 440 2290 0 0 {name=l223 sig_type=std_logic lab=ladder_low}
+N 400 2340 380 2340 {lab=tail_copy}
+C {lab_pin.sym} 380 2340 0 0 {name=l224 sig_type=std_logic lab=tail_copy}
+N 440 2370 440 2390 {lab=VSS}
+C {lab_pin.sym} 440 2390 0 0 {name=l225 sig_type=std_logic lab=VSS}
+N 440 2340 480 2340 {lab=VSS}
+C {lab_pin.sym} 480 2340 0 0 {name=l226 sig_type=std_logic lab=VSS}
+T {takes the replica current back out of the ladder} 450 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 2340 0 0 {name=MR5 model=pfet_01v8_lvt spiceprefix=X W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1}
+N 760 2370 760 2390 {lab=level_high}
+C {lab_pin.sym} 760 2390 0 0 {name=l227 sig_type=std_logic lab=level_high}
+N 720 2340 700 2340 {lab=level_high}
+C {lab_pin.sym} 700 2340 0 0 {name=l228 sig_type=std_logic lab=level_high}
+N 760 2310 760 2290 {lab=ladder_top}
+C {lab_pin.sym} 760 2290 0 0 {name=l229 sig_type=std_logic lab=ladder_top}
+N 760 2340 800 2340 {lab=VDD}
+C {lab_pin.sym} 800 2340 0 0 {name=l230 sig_type=std_logic lab=VDD}
+T {replica of the upper clamp, 1/8 of its width} 770 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2340 0 0 {name=MR6 model=nfet_01v8 spiceprefix=X W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
+N 1080 2310 1080 2290 {lab=level_high}
+C {lab_pin.sym} 1080 2290 0 0 {name=l231 sig_type=std_logic lab=level_high}
+N 1040 2340 1020 2340 {lab=tail_copy}
+C {lab_pin.sym} 1020 2340 0 0 {name=l232 sig_type=std_logic lab=tail_copy}
+N 1080 2370 1080 2390 {lab=VSS}
+C {lab_pin.sym} 1080 2390 0 0 {name=l233 sig_type=std_logic lab=VSS}
+N 1080 2340 1120 2340 {lab=VSS}
+C {lab_pin.sym} 1120 2340 0 0 {name=l234 sig_type=std_logic lab=VSS}
+T {tail share sink, I_tail / 8} 1090 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2340 0 0 {name=CK1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1380 2310 1380 2290 {lab=level_low}
+C {lab_pin.sym} 1380 2290 0 0 {name=l235 sig_type=std_logic lab=level_low}
 N 1380 2370 1380 2390 {lab=VSS}
 C {lab_pin.sym} 1380 2390 0 0 {name=l236 sig_type=std_logic lab=VSS}
 T {holds the gate against n2 coupling} 1410 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2340 0 0 {name=MK1 model=nfet_01v8_lvt spiceprefix=X W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1}
-N 1720 2310 1720 2290 {lab=VDD}
-C {lab_pin.sym} 1720 2290 0 0 {name=l237 sig_type=std_logic lab=VDD}
-N 1680 2340 1660 2340 {lab=level_low}
-C {lab_pin.sym} 1660 2340 0 0 {name=l238 sig_type=std_logic lab=level_low}
-N 1720 2370 1720 2390 {lab=OP}
-C {lab_pin.sym} 1720 2390 0 0 {name=l239 sig_type=std_logic lab=OP}
-N 1720 2340 1760 2340 {lab=VSS}
-C {lab_pin.sym} 1760 2340 0 0 {name=l240 sig_type=std_logic lab=VSS}
-T {lower clamp, strength follows the tail} 1730 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2600 0 0 {name=MK2 model=pfet_01v8_lvt spiceprefix=X W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1}
-N 120 2630 120 2650 {lab=VSS}
-C {lab_pin.sym} 120 2650 0 0 {name=l241 sig_type=std_logic lab=VSS}
-N 80 2600 60 2600 {lab=level_high}
-C {lab_pin.sym} 60 2600 0 0 {name=l242 sig_type=std_logic lab=level_high}
-N 120 2570 120 2550 {lab=OP}
-C {lab_pin.sym} 120 2550 0 0 {name=l243 sig_type=std_logic lab=OP}
-N 120 2600 160 2600 {lab=VDD}
-C {lab_pin.sym} 160 2600 0 0 {name=l244 sig_type=std_logic lab=VDD}
-T {upper clamp, bulk on VDD for a sharper knee} 130 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2340 0 0 {name=CK2 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+N 1700 2310 1700 2290 {lab=level_high}
+C {lab_pin.sym} 1700 2290 0 0 {name=l237 sig_type=std_logic lab=level_high}
+N 1700 2370 1700 2390 {lab=VSS}
+C {lab_pin.sym} 1700 2390 0 0 {name=l238 sig_type=std_logic lab=VSS}
+T {holds the gate against n2 coupling} 1730 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 2600 0 0 {name=MK1 model=nfet_01v8_lvt spiceprefix=X W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1}
+N 120 2570 120 2550 {lab=VDD}
+C {lab_pin.sym} 120 2550 0 0 {name=l239 sig_type=std_logic lab=VDD}
+N 80 2600 60 2600 {lab=level_low}
+C {lab_pin.sym} 60 2600 0 0 {name=l240 sig_type=std_logic lab=level_low}
+N 120 2630 120 2650 {lab=OP}
+C {lab_pin.sym} 120 2650 0 0 {name=l241 sig_type=std_logic lab=OP}
+N 120 2600 160 2600 {lab=VSS}
+C {lab_pin.sym} 160 2600 0 0 {name=l242 sig_type=std_logic lab=VSS}
+T {lower clamp, strength follows the tail} 130 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2600 0 0 {name=MK2 model=pfet_01v8_lvt spiceprefix=X W=128 L=0.5 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1}
+N 440 2630 440 2650 {lab=VSS}
+C {lab_pin.sym} 440 2650 0 0 {name=l243 sig_type=std_logic lab=VSS}
+N 400 2600 380 2600 {lab=level_high}
+C {lab_pin.sym} 380 2600 0 0 {name=l244 sig_type=std_logic lab=level_high}
+N 440 2570 440 2550 {lab=OP}
+C {lab_pin.sym} 440 2550 0 0 {name=l245 sig_type=std_logic lab=OP}
+N 440 2600 480 2600 {lab=VDD}
+C {lab_pin.sym} 480 2600 0 0 {name=l246 sig_type=std_logic lab=VDD}
+T {upper clamp, bulk on VDD for a sharper knee} 450 2640 0 0 0.15 0.15 {}

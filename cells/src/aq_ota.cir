@@ -100,9 +100,13 @@ XMC4 OP bias_n sink_op VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 a
 * OP sink, 1:1 with the diode
 XMM4 sink_op gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 
-* Lead into the N mirror gate, where it acts on both outputs. It cancels
-* the mirror lag to within 0.4 deg at 8 MHz over the three corners.
-XCF load_gn INP sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+* Lead into the N mirror gate, where it acts on both outputs. 26 um left
+* I 4.6 deg short of quadrature on the extracted core at tt, code 64, and
+* 33 x 33 um brings it within about 1 deg over the three corners. A MIM is
+* at most 30 um on a side, so the lead is two halves.
+XCF1 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=23.35 L=23.35
+* second half of the lead
+XCF2 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=23.35 L=23.35
 
 * clamp current, a fixed share of the tail
 
@@ -136,14 +140,14 @@ XMA4 amp_out amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32
 XCA amp_out VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * ladder and upper replica supply, up to 60 uA in 0.2 V
 XMA5 ladder_top amp_out VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4
-* The ladder runs near 16 uA so that a replica current error of a few uA
+* The ladder runs near 13 uA so that a replica current error of a few uA
 * moves the knees by tens of mV only.
-* upper knee, 0.36 x VCM above the midpoint
+* upper knee, 0.30 x VCM above the midpoint
 XRL1 ladder_top ladder_mid VSS sky130_fd_pr__res_high_po W=0.35 L=25
-* lower knee, 0.36 x VCM below the midpoint
+* lower knee, 0.30 x VCM below the midpoint
 XRL2 ladder_mid ladder_low VSS sky130_fd_pr__res_high_po W=0.35 L=25
 * ladder foot, midpoint held at VCM
-XRL3 ladder_low VSS VSS sky130_fd_pr__res_high_po W=0.35 L=44.5
+XRL3 ladder_low VSS VSS sky130_fd_pr__res_high_po W=0.35 L=59.5
 * replica current, P share
 XMR1 level_low drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * replica current, N share
