@@ -36,7 +36,7 @@ build/corners/%.spice: sim/corners.tcl
 
 # ---- simulation -----------------------------------------------------------
 
-sim: netlist
+sim: netlist pex
 	tclsh sim/run.tcl $(BENCH) $(CORNER) $(TEMP) $(VDD)
 
 build/requirements.stamp: requirements.txt
@@ -65,13 +65,13 @@ signoff: netlist pex
 # ---- crossings, outside CI (make -j8 crossings) ---------------------------
 
 CROSSINGS := slow_hot_high_rc fast_cold_low_rc fast_hot_low_vdd slow_dev_low_rc fast_dev_high_rc
-CROSSING_BENCHES := bias dac noise adder osc
+CROSSING_BENCHES := bias dac noise adder osc reach
 CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)__$(c).out))
 
 crossings: $(CROSSING_RUNS)
 	tclsh sim/collect.tcl doc/crossings.csv $(CROSSING_RUNS)
 
-build/crossings/%.out: netlist
+build/crossings/%.out: netlist pex
 	@mkdir -p build/crossings
 	tclsh sim/run.tcl $(firstword $(subst __, ,$*)) $(lastword $(subst __, ,$*)) > $@ 2>&1 || echo "run failed" >> $@
 

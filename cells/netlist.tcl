@@ -7,7 +7,8 @@
 
 lassign $argv cell outdir
 set root [pwd]
-set work $root/build/xschem
+# one folder a cell, so that make -j can netlist cells side by side
+set work $root/build/xschem/$cell
 file mkdir $work/home/.xschem $outdir
 
 # xschem reads its own HOME, so give it a private one

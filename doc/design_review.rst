@@ -97,10 +97,13 @@ run is named.
      - The drawn core is checked only leaf by leaf, so swapped straps between
        aq_ddta and aq_rc would pass every row.
      - high
-     - Not built yet. When the core is drawn, aq_core gets its own layout key
-       and analog configuration with DRC, LVS and the trim and phase rows on
-       its extracted netlist.
-     - pending list (drawn aq_ddta, aq_rc and aq_core)
+     - aq_core is drawn whole by ``layout/core.tcl`` (aq_ddta, aq_rc and the
+       straps) and has its own layout key and analog configuration with DRC,
+       LVS and its start-up row; the macro's configuration takes aq_core from
+       its extraction, so the trim and phase rows run on the drawn straps.
+     - ``make drc lvs``; the planted fault ``tests/faults/swapped_straps.patch``
+       (N1 and N2 straps swapped), which must fail LVS of aq_core in every
+       sign-off run
    * - C3
      - A clamp at +-250 mV on n2 gives 138 mV at IOUT at ff_hot and 142 mV at
        QOUT at ss_cold after buffers of gain 0.9.
@@ -114,46 +117,167 @@ run is named.
      - VCM from aq_bias carries about 30 nV/rtHz at 1 MHz (a 60 kOhm source
        filtered by 1.8 pF), and the oscillator sees it at Y2 and Y4.
      - medium
-     - Open. A larger local VCM capacitor (10.8 pF) was tried and slowed
-       start-up to 4.9 us and latched at ss_cold, code 127. The noise row
-       reads the DDTA against its VCM, so this noise is not in that figure.
-     - noise bench comment; phase-noise bench not built yet (pending)
+     - VCM now comes from a filtered divider (19 pF) through a native
+       follower at about 110 uA (review finding A3).
+     - the project's own row vcm_noise (at most 10 nV/rtHz): 6.05, 4.69 and
+       7.54 nV/rtHz at tt, ss_cold and ff_hot on the vcm bench
    * - D2
      - VCM carries a 23 mV ripple at the oscillation frequency from the gate
        charge of the OTA's INN side into the VCM filter.
      - medium
-     - Open. A stiffer VCM (buffer or larger capacitor) changes the loop's
-       margin and must be checked at ss_cold, code 127.
-     - osc and trim benches at every corner (the ripple is inside their
-       figures)
+     - Reduced to 3 to 7 mV by the follower; the 2 mV of the project's own
+       row is not met after three recorded attempts (finding A3).
+     - row vcm_ripple with its out_of_reach records, in the pending list
    * - D3
-     - The adder's unity-feedback loop peaked by 11.5 dB near 110 MHz at tt
-       and 15 dB at ff_hot with the first Miller capacitor (8 x 8 um), and by
-       29 dB at tt once the noise work widened its input pairs: a phase margin
-       of a few degrees, so a larger load could make it oscillate.
+     - The adder's unity-feedback loop peaked by 11.5 to 29 dB.
      - high
-     - Open. W carries the OTA's input gates (about 2 pF) and R, so the
-       output pole of the adder sits near 100 MHz at 150 uA, while the Miller
-       loop's unity-gain frequency is several hundred MHz. A Miller capacitor
-       that gives 45 deg (26 um or more) slows the adder at 8 MHz and moves
-       the oscillator far off (design notes). Options are a buffer in front of
-       the OTA, a faster output stage within the current budget, or smaller
-       OTA units.
-     - adder bench and the project's own row adder_peaking (at most 3 dB),
-       in the pending list with its figures
+     - Closed as finding A1.
+     - rows adder_peaking and adder_peaking_reach of the aq_ddta
+       configuration
    * - D4
      - The adder's gain from Y1 to W is -0.24 dB at tt and -1.27 dB at
-       ff_hot on the adder bench, against a budget of 1%, which eats start
-       margin at code 0.
+       ff_hot on the adder bench.
      - medium
-     - Open. The 30% capacitor excess of aq_rc still starts code 0 at every
-       corner and on every mismatch sample of the CI runs.
-     - adder bench (dc_gain_db is printed), startup row at code 0, range row
+     - The two-stage adder now reads -0.003 to -0.008 dB on the extracted
+       aq_ddta at every corner and supply and temperature extreme; its lag
+       at 8 MHz (8 to 10.5 deg) is counted as growth (finding B1).
+     - adder bench (dc_gain_db, lag_8mhz_deg); startup row at code 0
    * - D5
      - At the crossings, fast devices at -40 C with low R and C give
-       irregular waveforms at codes 64 and 127, and fast devices at 85 C and
-       1.62 V fall to 95 mV at code 64 and stop at code 127.
+       irregular waveforms, and fast devices at 85 C and 1.62 V stop at
+       code 127.
      - high
-     - Open. The first is likely the adder's ringing (D3); the second is the
-       headroom of the adder and OTA at the largest tail currents.
-     - make crossings (doc/crossings.csv, run once outside CI), pending list
+     - Partly closed as finding A2: both crossings now oscillate at every
+       code (the adder is stable and the OTA has headroom), but THD and the
+       supply dependence of the amplitude remain.
+     - reach rows with ``at``; ``make -j8 crossings``; pending list
+
+2. Review of the first circuit
+==============================
+
+The first circuit was reviewed after its CI run: findings A1 to A6 come from
+reading it and from runs at the crossings, B1 to B5 from a reviewer who worked
+cases by hand. Each is listed below with what this project did about it.
+Figures marked "extracted" come from the netlist that ``make pex`` extracts
+from the drawn core with parallel units merged (``layout/merge.py``); the runs
+are named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The two-stage Miller adder peaked by 16 to 37 dB from Y1 to W (a few
+       degrees of phase margin), and the block departs from the
+       specification's six-transistor adder.
+     - high
+     - The departure stands for the reason in B1. The Miller capacitor grew
+       from 10 to 25 um with a 14 um nulling resistor: 0.78, 0.18 and
+       2.31 dB at tt, ss_cold and ff_hot on the extracted aq_ddta, at most
+       2.16 dB over the twelve supply and temperature extremes once the lead
+       capacitor grew (``signoff sim signoff/aq_ddta.toml adder`` at the
+       three corners, this issue's final design).
+     - rows adder_peaking and adder_peaking_reach (``at`` 1.62/1.98 V,
+       -40/85 C) in ``signoff/aq_ddta.toml``; adder bench in
+       ``make crossings``
+   * - A2
+     - Inside the specified range the first circuit stopped at code 127 with
+       fast devices at 85 C and 1.62 V, ran irregularly with fast devices at
+       -40 C, and its noise exceeded the limit at two crossings.
+     - high
+     - The OTA got wide cascoded PMOS loads, a cascoded ON output and larger
+       NMOS sinks; the DAC base is 28 units. Every code now oscillates at
+       1.98 V and at 1.62 V down to code 64, but code 0 falls under 150 mV
+       at 1.62 V, THD is 8.8 to 28% at the extremes and code 127 reaches
+       only 7.19 MHz at ss_cold, -40 C, 1.98 V, because the amplitude grows
+       with the supply and the clamp clips n2. Not met.
+     - the project's own rows reach_range_low, reach_range_high,
+       reach_function and reach_thd (``at`` at every locked corner),
+       noise_reach; ``make -j8 crossings`` (``doc/crossings.csv``); all in
+       the pending list with their figures
+   * - A3
+     - VCM carried 23 mV of ripple at f0 and about 30 nV/rtHz at 1 MHz from a
+       60 kOhm source.
+     - medium
+     - A filtered divider and a native follower at 110 uA in aq_bias. Noise
+       met (6.05, 4.69, 7.54 nV/rtHz); ripple 5.09, 3.12, 6.79 mV against
+       2 mV after three recorded attempts (twelve follower units; 24 units
+       latched at ss_cold, code 127; a push-pull follower met 1.65 mV but
+       drew 175 uA at tt and up to 342 uA). The cause is the gate charge of
+       the OTA's INN side, about 12 uA at f0 at code 127.
+     - rows vcm_noise and vcm_ripple (with out_of_reach); vcm bench
+   * - A4
+     - Start-up and phase error were judged at typical only.
+     - high
+     - The lock was copied again: startup, phase_err and dac_monotonic draw
+       20 samples at each of the three corners. The trim's search runs were
+       shortened (B4) so that they fit in CI.
+     - locked rows startup, phase_err, dac_monotonic in every CI run
+   * - A5
+     - Margins before extraction were thin.
+     - medium
+     - Rows are now judged on the extracted core. The README's table gives
+       each figure with its source and margin; the range rows keep 2.1% and
+       3.8% at ff_hot and ss_cold, under the 4% aimed at.
+     - README results table
+   * - A6
+     - The model is partly circular: three of the five compared codes set
+       its law.
+     - medium
+     - Not in this issue: the model from block runs is the next issue's.
+     - model_match row; ``model_blocks`` in the pending list
+   * - B1
+     - A six-NMOS adder cannot hold W at the 1.0 V VCM at 1.62 V.
+     - critical
+     - Shown by one DC run (``benches/adder_ceiling.sp`` at ss_cold, 1.62 V,
+       -40 C): W sits at 0.847 V with the NMOS bulks on VSS and 0.945 V in
+       an isolated p-well, at most 0.904 and 0.979 V, under the 1.0 V VCM.
+       The specified form therefore cannot work, and the two-stage adder is
+       kept. One-stage forms with PMOS loads were tried: a tailed lvt pair
+       runs out of current near 0.1 V and the oscillator latched at tt; a
+       class-AB form was set aside once the two-stage form met the peaking
+       row. The adder's gain (-0.004 dB) and lag (8 to 10.5 deg at 8 MHz)
+       are in every oscillator run, and code 0 starts at every corner.
+     - ``benches/adder_ceiling.sp``; adder bench; startup row (code 0 in
+       each sample)
+   * - B2
+     - The OTA's cascodes, linearity and phase cannot all fit 1.62 V.
+     - high
+     - ON is cascoded (n1 lossless, I/Q phase); OP keeps one PMOS, since n2
+       peaks near VCM + 0.4 V and leaves room for one saturated device at
+       1.62 V, and its loss at n2 does not tilt the phase. The lead
+       capacitor grew from 26 to 33 um (two halves) once extraction left I
+       4.6 deg short of quadrature at tt. THD at I is far over the limit (B2's
+       compression is not the main term: the clamp clips n2 and the adder
+       passes it to the OTA), see the thd row.
+     - rows thd and phase_err at every corner (trim bench)
+   * - B3
+     - Extracted rows could run on the hand-written core.
+     - high
+     - No deck includes ``cells/aq_core.spice``; aq_core comes from the
+       configuration alone. The trim and model commands exit non-zero when
+       the aq_core they read holds no extracted element.
+     - ``tests/test_trim.py`` (a schematic core is refused, an extracted one
+       taken); trim_freq and phase_err on the extracted core
+   * - B4
+     - CI time: 63 trims at about 250 s.
+     - high
+     - Search runs of 8 us with a 5 to 8 us window, the 30 us final run kept.
+       The extracted core is simulated with its parallel unit transistors
+       merged into one device each (m and the kit's mult set to N), which
+       gave the same frequency, phase and amplitudes at tt, code 64 as
+       Magic's netlist in 15 s instead of about 120 s.
+     - the wall time printed at the end of every CI log
+   * - B5
+     - The frequency plan rested on f ~ I^0.5.
+     - medium
+     - 28-LSB base. On the extracted core f goes as C^-0.5 and R^-0.15, so
+       the C units were re-centred from 9.4 to 8.6 um: code 0 at ff_hot
+       7.44 MHz, code 127 at ss_cold 8.72 MHz (``signoff sim
+       signoff/arago_quad.toml range``), exponent 0.470 at tt.
+     - range rows; reach rows with ``at``; dac_base row

@@ -19,11 +19,18 @@ if {[catch {exec tclsh sim/corners.tcl $dir/header.spice $corner {*}[lrange $arg
     puts stderr $message
     exit 1
 }
+# The drawn cells come from their extraction (make pex, parallel units
+# merged), the others from their schematics.
 set cells {}
-foreach cell {aq_core aq_ddta aq_rc aq_bias aq_dac aq_buf} {
-    if {[file exists $root/build/netlist/$cell.spice]} {
-        lappend cells ".include $root/build/netlist/$cell.spice"
+foreach cell {aq_core aq_ddta} {
+    if {![file exists $root/build/merged/$cell.spice]} {
+        puts stderr "run.tcl: build/merged/$cell.spice is missing (run make pex)"
+        exit 1
     }
+    lappend cells ".include $root/build/merged/$cell.spice"
+}
+foreach cell {aq_bias aq_dac aq_buf} {
+    lappend cells ".include $root/build/netlist/$cell.spice"
 }
 
 # deck with absolute includes
