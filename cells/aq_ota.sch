@@ -373,13 +373,13 @@ C {lab_pin.sym} 1720 1350 0 0 {name=l154 sig_type=std_logic lab=VSS}
 N 1720 1300 1760 1300 {lab=VSS}
 C {lab_pin.sym} 1760 1300 0 0 {name=l155 sig_type=std_logic lab=VSS}
 T {OP sink, 1:1 with the diode} 1730 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1560 0 0 {name=CF1 model=cap_mim_m3_1 spiceprefix=X W=23.35 L=23.35 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1560 0 0 {name=CF1 model=cap_mim_m3_1 spiceprefix=X W=22.63 L=22.63 MF=1}
 N 100 1530 100 1510 {lab=load_gn}
 C {lab_pin.sym} 100 1510 0 0 {name=l156 sig_type=std_logic lab=load_gn}
 N 100 1590 100 1610 {lab=INP}
 C {lab_pin.sym} 100 1610 0 0 {name=l157 sig_type=std_logic lab=INP}
-T {at most 30 um on a side, so the lead is two halves.} 130 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1560 0 0 {name=CF2 model=cap_mim_m3_1 spiceprefix=X W=23.35 L=23.35 MF=1}
+T {is at most 30 um on a side, so the lead is two halves.} 130 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1560 0 0 {name=CF2 model=cap_mim_m3_1 spiceprefix=X W=22.63 L=22.63 MF=1}
 N 420 1530 420 1510 {lab=load_gn}
 C {lab_pin.sym} 420 1510 0 0 {name=l158 sig_type=std_logic lab=load_gn}
 N 420 1590 420 1610 {lab=INP}

@@ -101,12 +101,13 @@ XMC4 OP bias_n sink_op VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 a
 XMM4 sink_op gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 
 * Lead into the N mirror gate, where it acts on both outputs. 26 um left
-* I 4.6 deg short of quadrature on the extracted core at tt, code 64, and
-* 33 x 33 um brings it within about 1 deg over the three corners. A MIM is
-* at most 30 um on a side, so the lead is two halves.
-XCF1 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=23.35 L=23.35
+* I 4.6 deg short of quadrature on the extracted core at tt, code 64; with
+* 33 x 33 um the trimmed I led Q by 90.4 deg at tt and 91.4 at ff_hot, and
+* 32 x 32 um centres the 20 mismatch samples of each corner on 90 deg. A MIM
+* is at most 30 um on a side, so the lead is two halves.
+XCF1 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63
 * second half of the lead
-XCF2 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=23.35 L=23.35
+XCF2 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63
 
 * clamp current, a fixed share of the tail
 
