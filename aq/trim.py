@@ -125,10 +125,11 @@ def run_code(session, code, stop):
 
 # ---- search ---------------------------------------------------------------
 
-def search(frequency):
+def search(frequency, measured=None):
     """Bisect on the bits from the MSB, then take the nearer neighbour.
-    frequency(code) runs the oscillator at a code and returns Hz."""
-    measured = {}
+    frequency(code) runs the oscillator at a code and returns Hz; measured,
+    when given, receives every code's search figure."""
+    measured = {} if measured is None else measured
 
     def measure(code):
         if code not in measured:
@@ -142,6 +143,28 @@ def search(frequency):
             code = trial
     candidates = [code] + ([code + 1] if code < 127 else [])
     return min(candidates, key=lambda c: abs(measure(c) - TARGET_HZ))
+
+
+def refine(measured, code, f_final, final_frequency):
+    """Second look at the neighbours after the final run.
+
+    A search run ends at 8 us, while the amplitude, and with it f, is still
+    settling, so the final run reads f a few tenths of a percent away from the
+    search figure of the same code (0.45% at ff_hot, where one step is 1.6%).
+    The neighbours' search figures are scaled by the chosen code's final to
+    search ratio; a neighbour that then lands nearer 8.00 MHz is run in full
+    by final_frequency(code), which returns Hz, and the nearer of the final
+    runs is kept. Returns the code kept."""
+    ratio = f_final / measured[code]
+    best, best_f = code, f_final
+    for other in (code - 1, code + 1):
+        if other not in measured:
+            continue
+        if abs(measured[other] * ratio - TARGET_HZ) < abs(best_f - TARGET_HZ):
+            f_other = final_frequency(other)
+            if abs(f_other - TARGET_HZ) < abs(best_f - TARGET_HZ):
+                best, best_f = other, f_other
+    return best
 
 
 def oscillator_frequency(session, code):
@@ -237,8 +260,18 @@ def main(argv=None):
     deck = write_deck(workdir, header, netlists)
     session = Session(deck, workdir)
     try:
-        code = search(lambda c: oscillator_frequency(session, c))
+        measured = {}
+        code = search(lambda c: oscillator_frequency(session, c), measured)
         figures = final(session, code)
+        finals = {code: figures}
+
+        def final_frequency(other):
+            finals[other] = final(session, other)
+            print(f"trim: final run at code {other:3d}  {finals[other]['f_mhz']:.4f} MHz", file=sys.stderr)
+            return finals[other]["f_mhz"] * 1e6
+
+        code = refine(measured, code, figures["f_mhz"] * 1e6, final_frequency)
+        figures = finals[code]
     except (TrimError, rawfile.RawFileError, signal.MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

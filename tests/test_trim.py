@@ -58,3 +58,31 @@ def test_schematic_core_is_refused(cases):
 
 def test_extracted_core_is_taken(cases):
     trim.check_extracted([cases / "core_extracted.spice"])
+
+
+# ---- second look after the final run ----------------------------------------
+# The figures are those of the ff_hot trim that chose code 7 on its search runs
+# and read 1.006% on its final run (signoff sim of the trim bench at ff_hot).
+
+FF_HOT_SEARCH = {4: 7.7384e6, 6: 7.9426e6, 7: 8.0438e6, 8: 8.1383e6}
+
+
+def test_neighbour_is_run_when_the_offset_makes_it_nearer():
+    asked = []
+
+    def final_frequency(code):
+        asked.append(code)
+        return {6: 7.978e6}[code]
+
+    assert trim.refine(FF_HOT_SEARCH, 7, 8.0805e6, final_frequency) == 6
+    assert asked == [6]
+
+
+def test_no_extra_run_when_the_choice_stands():
+    asked = []
+    assert trim.refine(FF_HOT_SEARCH, 7, 8.0470e6, asked.append) == 7
+    assert asked == []
+
+
+def test_code_is_kept_when_the_neighbour_reads_further():
+    assert trim.refine(FF_HOT_SEARCH, 7, 8.0805e6, lambda code: 7.90e6) == 7
