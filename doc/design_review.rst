@@ -177,11 +177,10 @@ are named in each row.
        specification's six-transistor adder.
      - high
      - The departure stands for the reason in B1. The Miller capacitor grew
-       from 10 to 25 um with a 14 um nulling resistor: 0.78, 0.18 and
-       2.31 dB at tt, ss_cold and ff_hot on the extracted aq_ddta, at most
-       2.16 dB over the twelve supply and temperature extremes once the lead
-       capacitor grew (``signoff sim signoff/aq_ddta.toml adder`` at the
-       three corners, this issue's final design).
+       from 10 to 25 um with a 14 um nulling resistor: 0.60, 0.03 and
+       2.20 dB at tt, ss_cold and ff_hot on the extracted aq_ddta, and at
+       most 2.20 dB over the twelve supply and temperature extremes (CI run
+       of commit c1c31ae).
      - rows adder_peaking and adder_peaking_reach (``at`` 1.62/1.98 V,
        -40/85 C) in ``signoff/aq_ddta.toml``; adder bench in
        ``make crossings``
@@ -193,9 +192,10 @@ are named in each row.
      - The OTA got wide cascoded PMOS loads, a cascoded ON output and larger
        NMOS sinks; the DAC base is 28 units. Every code now oscillates at
        1.98 V and at 1.62 V down to code 64, but code 0 falls under 150 mV
-       at 1.62 V, THD is 8.8 to 28% at the extremes and code 127 reaches
-       only 7.19 MHz at ss_cold, -40 C, 1.98 V, because the amplitude grows
-       with the supply and the clamp clips n2. Not met.
+       at 1.62 V and 85 C, THD is 8.6 to 27.7% at the extremes and code 127
+       reaches only 7.10 MHz at ss_cold, -40 C, 1.98 V (CI run of commit
+       c1c31ae), because the amplitude grows with the supply and the clamp
+       clips n2. Not met.
      - the project's own rows reach_range_low, reach_range_high,
        reach_function and reach_thd (``at`` at every locked corner),
        noise_reach; ``make -j8 crossings`` (``doc/crossings.csv``); all in
@@ -205,8 +205,9 @@ are named in each row.
        60 kOhm source.
      - medium
      - A filtered divider and a native follower at 110 uA in aq_bias. Noise
-       met (6.05, 4.69, 7.54 nV/rtHz); ripple 5.09, 3.12, 6.79 mV against
-       2 mV after three recorded attempts (twelve follower units; 24 units
+       met (6.05, 4.69, 7.54 nV/rtHz); ripple 5.88, 3.67, 8.88 mV with the
+       extracted core (CI run of commit c1c31ae) against 2 mV after three
+       recorded attempts (``doc/attempts``) (twelve follower units; 24 units
        latched at ss_cold, code 127; a push-pull follower met 1.65 mV but
        drew 175 uA at tt and up to 342 uA). The cause is the gate charge of
        the OTA's INN side, about 12 uA at f0 at code 127.
@@ -216,14 +217,19 @@ are named in each row.
      - high
      - The lock was copied again: startup, phase_err and dac_monotonic draw
        20 samples at each of the three corners. The trim's search runs were
-       shortened (B4) so that they fit in CI.
+       shortened (B4) so that they fit in CI. In the CI run of commit
+       c1c31ae phase_err holds at every sample (at most 1.72 deg) and the
+       DAC stays monotonic (at least 0.57 LSB), but code 0 settles under
+       150 mV in 6 of 60 start-up samples (5 at ss_cold), which stands in the
+       pending list with the trade against range_high.
      - locked rows startup, phase_err, dac_monotonic in every CI run
    * - A5
      - Margins before extraction were thin.
      - medium
      - Rows are now judged on the extracted core. The README's table gives
-       each figure with its source and margin; the range rows keep 2.1% and
-       3.8% at ff_hot and ss_cold, under the 4% aimed at.
+       each figure with its source and margin; the range rows keep 3.3% and
+       3.0% at ff_hot and ss_cold, under the 4% aimed at; noise and supply
+       current are over their limits, not only their targets.
      - README results table
    * - A6
      - The model is partly circular: three of the five compared codes set
@@ -251,8 +257,9 @@ are named in each row.
      - ON is cascoded (n1 lossless, I/Q phase); OP keeps one PMOS, since n2
        peaks near VCM + 0.4 V and leaves room for one saturated device at
        1.62 V, and its loss at n2 does not tilt the phase. The lead
-       capacitor grew from 26 to 33 um (two halves) once extraction left I
-       4.6 deg short of quadrature at tt. THD at I is far over the limit (B2's
+       capacitor grew from 26 to 32 um (two halves) once extraction left I
+       4.6 deg short of quadrature at tt; phase_err is at most 1.72 deg over
+       the 60 samples (CI run of commit c1c31ae). THD at I is far over the limit (B2's
        compression is not the main term: the clamp clips n2 and the adder
        passes it to the OTA), see the thd row.
      - rows thd and phase_err at every corner (trim bench)
@@ -271,13 +278,15 @@ are named in each row.
        The extracted core is simulated with its parallel unit transistors
        merged into one device each (m and the kit's mult set to N), which
        gave the same frequency, phase and amplitudes at tt, code 64 as
-       Magic's netlist in 15 s instead of about 120 s.
+       Magic's netlist in 15 s instead of about 120 s. The CI run of commit
+       c1c31ae took 1986 s on 8 cores, every oscillator row on the extracted
+       core.
      - the wall time printed at the end of every CI log
    * - B5
      - The frequency plan rested on f ~ I^0.5.
      - medium
      - 28-LSB base. On the extracted core f goes as C^-0.5 and R^-0.15, so
        the C units were re-centred from 9.4 to 8.6 um: code 0 at ff_hot
-       7.44 MHz, code 127 at ss_cold 8.72 MHz (``signoff sim
-       signoff/arago_quad.toml range``), exponent 0.470 at tt.
+       7.35 MHz, code 127 at ss_cold 8.65 MHz, exponent 0.474 at tt (CI run
+       of commit c1c31ae).
      - range rows; reach rows with ``at``; dac_base row
