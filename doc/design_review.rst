@@ -147,9 +147,12 @@ run is named.
        irregular waveforms, and fast devices at 85 C and 1.62 V stop at
        code 127.
      - high
-     - Partly closed as finding A2: both crossings now oscillate at every
-       code (the adder is stable and the OTA has headroom), but THD and the
-       supply dependence of the amplitude remain.
+     - Partly closed as finding A2: with the adder stable and the OTA's new
+       headroom, fast devices at -40 C with low R and C oscillate at every
+       code, and fast devices at 85 C and 1.62 V oscillate at codes 64 and
+       127 (277 mV at code 64), but code 0 there does not settle at 150 mV,
+       and THD and the supply dependence of the amplitude remain
+       (``make -j8 crossings`` on commit 26ba5a8).
      - reach rows with ``at``; ``make -j8 crossings``; pending list
 
 2. Review of the first circuit
