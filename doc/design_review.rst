@@ -80,9 +80,11 @@ run is named.
      - res_high_po's tc1 makes f drift by about 3.6% at -40 C after a 27 C
        trim.
      - low
-     - None now. The drift row is a stretch row and its bench is not built
-       yet.
-     - drift (pending)
+     - None yet. The drift bench (``aq/drift.py``) reads far more than the
+       resistor alone: after a 27 C trim at tt, code 41 runs at 6.865 MHz at
+       -40 C and 8.540 MHz at 85 C, 14.2% against the 3% of the stretch row
+       (run by hand on commit 3b754e0).
+     - drift stretch row in every CI run; ``drift`` in the pending list
    * - C1
      - A mismatch sample that only rings down from the n1 preset reads a short
        t90 and a good phase, because the bench takes the tail of the ring-down
