@@ -285,7 +285,9 @@ are named in each row.
        gave the same frequency, phase and amplitudes at tt, code 64 as
        Magic's netlist in 15 s instead of about 120 s. The CI run of commit
        c1c31ae took 1986 s on 8 cores, every oscillator row on the extracted
-       core.
+       core; the run of commit 6eac35a, with the drift bench added, took
+       2754 s, over the 40 minutes aimed at, and the cause of the extra time
+       (mostly in the sampled trims) is not found yet.
      - the wall time printed at the end of every CI log
    * - B5
      - The frequency plan rested on f ~ I^0.5.
