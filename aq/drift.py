@@ -41,17 +41,8 @@ def session_at(workdir, header, netlists, temp):
 def trimmed_code(workdir, header, netlists):
     session = session_at(workdir, header, netlists, TRIM_TEMP)
     try:
-        measured = {}
-        code = trim.search(lambda c: trim.oscillator_frequency(session, c), measured)
-        figures = trim.final(session, code)
-        finals = {code: figures}
-
-        def final_frequency(other):
-            finals[other] = trim.final(session, other)
-            return finals[other]["f_mhz"] * 1e6
-
-        code = trim.refine(measured, code, figures["f_mhz"] * 1e6, final_frequency)
-        return code, finals[code]["f_mhz"]
+        code, figures = trim.trim_code(session)
+        return code, figures["f_mhz"]
     finally:
         session.close()
 

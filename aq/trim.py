@@ -167,6 +167,21 @@ def refine(measured, code, f_final, final_frequency):
     return best
 
 
+def trim_code(session):
+    """Search, final run and second look: the code kept and its figures."""
+    measured = {}
+    code = search(lambda c: oscillator_frequency(session, c), measured)
+    finals = {code: final(session, code)}
+
+    def final_frequency(other):
+        finals[other] = final(session, other)
+        print(f"trim: final run at code {other:3d}  {finals[other]['f_mhz']:.4f} MHz", file=sys.stderr)
+        return finals[other]["f_mhz"] * 1e6
+
+    code = refine(measured, code, finals[code]["f_mhz"] * 1e6, final_frequency)
+    return code, finals[code]
+
+
 def oscillator_frequency(session, code):
     t, i, _, _ = run_code(session, code, SEARCH_STOP_S)
     f = signal.frequency(t, i, *SEARCH_WINDOW_S)
@@ -260,18 +275,7 @@ def main(argv=None):
     deck = write_deck(workdir, header, netlists)
     session = Session(deck, workdir)
     try:
-        measured = {}
-        code = search(lambda c: oscillator_frequency(session, c), measured)
-        figures = final(session, code)
-        finals = {code: figures}
-
-        def final_frequency(other):
-            finals[other] = final(session, other)
-            print(f"trim: final run at code {other:3d}  {finals[other]['f_mhz']:.4f} MHz", file=sys.stderr)
-            return finals[other]["f_mhz"] * 1e6
-
-        code = refine(measured, code, figures["f_mhz"] * 1e6, final_frequency)
-        figures = finals[code]
+        code, figures = trim_code(session)
     except (TrimError, rawfile.RawFileError, signal.MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

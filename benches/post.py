@@ -82,20 +82,23 @@ def range_():
     report(figures)
 
 
+def require_sustained(t, named_waves, code, window):
+    """A flat line or a ring-down is a failed run, never a low figure."""
+    for name, wave in named_waves:
+        if not signal.settled(t, wave, *window, MIN_AMPLITUDE_V, FLAT_PCT):
+            raise signal.MeasurementError(
+                f"{name} output at code {code} is not a sustained oscillation of "
+                f"{MIN_AMPLITUDE_V * 1e3:.0f} mV or more at the end of the run")
+
+
 def reach():
-    # Each code must end in a sustained oscillation: a flat line or a
-    # ring-down is a failed run, never a low figure.
     start, stop = 14e-6, 24e-6
     figures = {}
     amp_min = math.inf
     thd_max = 0.0
     for code in (0, 64, 127):
         t, i, q = waves(f"reach{code}.raw")
-        for name, wave in (("I", i), ("Q", q)):
-            if not signal.settled(t, wave, 20e-6, stop, MIN_AMPLITUDE_V, FLAT_PCT):
-                raise signal.MeasurementError(
-                    f"{name} output at code {code} is not a sustained oscillation of "
-                    f"{MIN_AMPLITUDE_V * 1e3:.0f} mV or more at the end of the run")
+        require_sustained(t, (("I", i), ("Q", q)), code, (20e-6, stop))
         if code != 64:
             figures[f"f_code{code}_mhz"] = signal.frequency(t, i, start, stop) / 1e6
         amp_min = min(amp_min, envelope_min(t, i, start, stop), envelope_min(t, q, start, stop))
@@ -121,11 +124,8 @@ def startup():
     worst = 0.0
     for code in (64, 0):
         t, i, q = waves(f"startup{code}.raw")
-        for name, wave in (("I", i), ("Q", q)):
-            if not signal.settled(t, wave, *final, MIN_AMPLITUDE_V, FLAT_PCT):
-                raise signal.MeasurementError(
-                    f"{name} output at code {code} is not a sustained oscillation of "
-                    f"{MIN_AMPLITUDE_V * 1e3:.0f} mV or more at the end of the run")
+        require_sustained(t, (("I", i), ("Q", q)), code, final)
+        for wave in (i, q):
             worst = max(worst, signal.t90(t, wave, ENABLE_S, final))
     report({"t90_us": worst * 1e6})
 
