@@ -24,6 +24,12 @@ noise v(ON,VCMC) VIN lin 1 1meg 1meg
 setplot noise1
 let vn_1mhz_nv = inoise_spectrum * 1e9
 print vn_1mhz_nv
+
+* density curve for the datasheet, after the judged point
+* The sweep leaves its integrated plot current, so the spectrum is the one before.
+noise v(ON,VCMC) VIN dec 10 10k 100meg
+setplot previous
+write noise.raw inoise_spectrum onoise_spectrum
 .endc
 
 .end
