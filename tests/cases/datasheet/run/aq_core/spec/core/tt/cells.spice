@@ -1,0 +1,4 @@
+* The cells of bench core
+* aq_core
+.subckt aq_core VDD VSS
+.ends
