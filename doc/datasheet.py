@@ -476,8 +476,9 @@ def description():
     return "\n\n".join([title("1. Description"), paragraph(
         "arago-quad is a trimmed 8.00 MHz I/Q sine oscillator for the low-IF receiver "
         "of a SKY130 radio chip, built as a 1.8 V analog hard macro. Its core is a "
-        "differential difference transconductance amplifier (DDTA), an adder and a "
-        "dual-output OTA, closed around one resistor and two grounded MIM capacitors. "
+        "differential difference transconductance amplifier (DDTA), built from an adder "
+        "and a dual-output OTA and closed around one resistor and two grounded MIM "
+        "capacitors. "
         "The OTA's input pair is cut into binary slices, each tailed by one line of a "
         "7-bit trim DAC, so gm follows the tail current at a fixed current density and "
         "the frequency follows its square root."), paragraph(
@@ -543,9 +544,9 @@ def electrical(rows, verdicts, corners, label):
         "extracted from its layout with the bias, DAC and buffers from their schematics, "
         "and \"extracted aq_ddta\" is the drawn DDTA alone, fed by its testbench. A "
         "stretch row gates nothing. Every unmet row stands in section 8."))
-    table_rows = [[escape(row["about"][:1].upper() + row["about"][1:]), row["name"], row["limit"], number(row["worst"]),
-                   row["where"], number(row["typical"]), row["unit"], row["source"],
-                   row["status"]] for row in rows]
+    table_rows = [[escape(row["about"][:1].upper() + row["about"][1:]), row["name"],
+                   row["limit"], number(row["worst"]), row["where"], number(row["typical"]),
+                   row["unit"], row["source"], row["status"]] for row in rows]
     parts.append(list_table(
         "The characteristics of the run are given below.",
         ["Parameter", "Row", "Limit", "Worst", "At", "Typ", "Unit", "Source", "Status"],
@@ -597,8 +598,9 @@ def trim_section(results, steps, label):
         f"The trim code is chosen by the steps below, which ``aq/trim.py`` takes on the "
         f"simulated macro with its mixer loads in one ngspice session. Every run enables "
         f"the macro at {seconds(trim.ENABLE_S)} and reads the frequency at IOUT from its "
-        f"rising crossings. The code is changed between runs without a new start, so a "
-        f"mismatch sample keeps its draw through the search."), procedure, list_table(
+        f"rising crossings. The code is changed with alterparam and reset rather than a "
+        f"new start, so a mismatch sample keeps its draw through the search."), procedure,
+        list_table(
         f"In {label} the search at tt ran the codes below, in order.",
         ["Run", "Code", "f (MHz)"],
         [[kind, str(code), f"{f:.4f}"] for code, f, kind in steps]), paragraph(
@@ -703,7 +705,7 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     out = ROOT / "doc" / "datasheet.rst"
-    out.write_text(text)
+    out.write_text(text, encoding="utf-8")
     print(f"datasheet: wrote {out.relative_to(ROOT)} from {label}")
     return 0
 

@@ -142,7 +142,8 @@ def noise(ddta_run):
     axis.set_title(f"DDTA noise density at tt, extracted aq_ddta, code {code.group(1)}", fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     low, high = axis.get_ylim()
-    axis.set_yticks([tick for tick in (10, 20, 30, 40, 50, 70, 100, 200, 500, 1000) if low <= tick <= high])
+    ticks = (10, 20, 30, 40, 50, 70, 100, 200, 500, 1000)
+    axis.set_yticks([tick for tick in ticks if low <= tick <= high])
     axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.grid(True, which="both", alpha=0.3)
@@ -152,7 +153,9 @@ def noise(ddta_run):
 
 def main():
     run = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/arago_quad/spec")
-    ddta_run = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else run.parent.parent / "aq_ddta" / "spec"
+    ddta_run = run.parent.parent / "aq_ddta" / "spec"
+    if len(sys.argv) > 2:
+        ddta_run = pathlib.Path(sys.argv[2])
     OUT.mkdir(exist_ok=True)
     waveforms(run)
     law(run)
