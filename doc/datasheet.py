@@ -641,8 +641,8 @@ def curves(doc, label):
                       f"in {label}."),
         ("law.png", f"Frequency against the measured tail current at codes 0, 42 and 127 "
                     f"at the three corners, from the osc bench in {label}."),
-        ("sweep.png", f"Frequency against code at the three corners, from the sweep of "
-                      f"``make sweep`` (``doc/sweep.csv``{sweep_source})."),
+        ("sweep.png", f"Frequency of the real-number model against code at the three "
+                      f"corners, from ``make sweep`` (``doc/sweep.csv``{sweep_source})."),
         ("startup.png", f"Start-up envelope of IOUT and QOUT at tt after enable, codes 64 "
                         f"and 0, from the startup bench in {label}."),
         ("noise.png", f"Input-referred noise density of the extracted aq_ddta at tt, from "
