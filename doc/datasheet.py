@@ -528,14 +528,14 @@ def electrical(rows, verdicts, corners, label):
         ["Corner", "Process", "VDD (V)", "Temperature (C)", "R", "C"], corner_rows)]
     where_text = []
     if samples:
-        where_text.append(f"A row with a sample in its worst case draws "
+        where_text.append(f"A row whose worst case names a sample draws "
                           f"{joined(str(n) for n in samples)} mismatch samples at each "
                           f"corner, and its typical figure is the mean of the tt samples.")
     if extremes:
         combos = joined(f"{joined(str(v) for v in values)} {'C' if key == 'temp' else 'V'}"
                         for key, values in sorted(extremes.items()))
-        where_text.append(f"A row with a temperature and a supply in its worst case is "
-                          f"judged at every combination of {combos} at each corner, and "
+        where_text.append(f"A row whose worst case names a temperature and a supply "
+                          f"is judged at every combination of {combos} at each corner, and "
                           f"has no typical figure.")
     parts.append(paragraph(
         "Each row gives its limit, the worst figure over the corners with the corner "
@@ -543,7 +543,8 @@ def electrical(rows, verdicts, corners, label):
         + " The source names the netlist simulated. \"Extracted core\" is aq_core as "
         "extracted from its layout with the bias, DAC and buffers from their schematics, "
         "and \"extracted aq_ddta\" is the drawn DDTA alone, fed by its testbench. A "
-        "stretch row gates nothing. Every unmet row stands in section 8."))
+        "stretch row gates nothing. The open items of section 8 give the causes of the "
+        "unmet rows."))
     table_rows = [[escape(row["about"][:1].upper() + row["about"][1:]), row["name"],
                    row["limit"], number(row["worst"]), row["where"], number(row["typical"]),
                    row["unit"], row["source"], row["status"]] for row in rows]
