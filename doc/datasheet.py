@@ -312,8 +312,16 @@ def characteristics(run, configs):
                 worst = float(line["Worst"]) if line["Worst"] else None
             except ValueError:
                 raise DatasheetError(f"{where}: worst '{line['Worst']}' is not a number") from None
-            if (worst is None) != (not own):
-                raise DatasheetError(f"{where}: the worst figure and values.csv disagree")
+            if worst is not None and not own:
+                raise DatasheetError(f"{where}: a worst figure but no line in values.csv")
+            worst_where = line["Where"]
+
+            # A row with runs that gave no value may leave its worst figure out of the
+            # table, so it is taken from the values that the run did give.
+            if worst is None and own:
+                pick = min if "min" in spec else max
+                chosen = pick(own, key=lambda entry: entry["value"])
+                worst, worst_where = chosen["value"], chosen["where"]
             missing = {}
             for corner, count in expected_runs(spec, corners).items():
                 found = sum(1 for entry in own if entry["where"].split()[0] == corner)
@@ -324,7 +332,7 @@ def characteristics(run, configs):
                 "about": line["Row"],
                 "limit": limit_text(line["Limit"], where),
                 "worst": worst,
-                "where": place(line["Where"]) if worst is not None else NONE,
+                "where": place(worst_where) if worst is not None else NONE,
                 "typical": typical(own),
                 "unit": line["Unit"],
                 "source": source(folder, spec["figure"].split(".")[0],

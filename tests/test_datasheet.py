@@ -33,6 +33,13 @@ def doc(tmp_path):
     return folder
 
 
+@pytest.fixture
+def run_copy(fixture, tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(fixture / "run", copy)
+    return copy
+
+
 def build(run, fixture, doc):
     return datasheet.build(run, "the test run", configs=fixture / "signoff", doc=doc)
 
@@ -98,6 +105,13 @@ def test_samples_and_extremes(fixture, doc):
     assert "- startup: no value in 1 of 2 at ss_cold" in text.splitlines()
 
 
+def test_worst_from_values_when_the_table_leaves_it_out(run_copy, fixture, doc):
+    path = run_copy / "arago_quad" / "spec" / "table.md"
+    path.write_text(path.read_text().replace("| 2.619 | us | ss_cold sample 2 |", "|  | us |  |"))
+    startup = row_named(build(run_copy, fixture, doc), "startup")
+    assert startup[3:5] == ["2.619", "ss_cold, sample 2"]
+
+
 def test_limit_text_is_escaped(fixture, doc):
     row = row_named(build(fixture / "run", fixture, doc), "trim_freq")
     assert row[0].startswith("After trim, \\|f - 8.00 MHz\\|")
@@ -135,13 +149,6 @@ def test_figures(fixture, doc):
 
 
 # ---- failures -------------------------------------------------------------
-
-@pytest.fixture
-def run_copy(fixture, tmp_path):
-    copy = tmp_path / "run"
-    shutil.copytree(fixture / "run", copy)
-    return copy
-
 
 def test_missing_report_fails(run_copy, fixture, doc):
     (run_copy / "aq_core" / "report.json").unlink()
