@@ -22,6 +22,7 @@ TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "extracted", "schematic", "model")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+TRIM_FIGURES = ("code", "f_mhz", "f_err_pct")
 PINS = (
     ("VDD", "supply", "Positive supply"),
     ("VSS", "supply", "Ground"),
@@ -215,7 +216,8 @@ def status_word(text, stretch, where):
     lowered = text.lower()
     if "not measured" in lowered:
         return "not measured"
-    if re.search(r"\bmissed\b|\bno value\b|\bnot met\b|\bfail", lowered):
+    if re.search(r"\bmissed\b|\bno value\b|\bnot met\b|\bfail|\bpending\b|\bopen\b|"
+                 r"out of reach", lowered):
         return "unmet"
     if re.match(r"met\b", lowered):
         return "met"
@@ -354,7 +356,7 @@ def trim_results(run):
         figures, searched = {}, []
         for count, line in enumerate(path.read_text().splitlines(), start=1):
             match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-            if match:
+            if match and match.group(1) in TRIM_FIGURES:
                 try:
                     figures[match.group(1)] = float(match.group(2))
                 except ValueError:
@@ -364,7 +366,7 @@ def trim_results(run):
             if match:
                 searched.append((int(match.group(2)), float(match.group(3)),
                                  "final" if match.group(1) != "code" else "search"))
-        for key in ("code", "f_mhz", "f_err_pct"):
+        for key in TRIM_FIGURES:
             if key not in figures:
                 raise DatasheetError(f"{path}: no '{key} = ...' line")
         if not searched:
