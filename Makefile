@@ -109,6 +109,7 @@ pex: layout
 	$(PYTHON) layout/merge.py build/magic/aq_core.spice build/merged/aq_core.spice
 	signoff extract signoff/aq_ddta.toml aq_ddta
 	signoff extract signoff/aq_core.toml aq_core
+	signoff extract signoff/arago_quad.toml aq_rc
 
 layout-plot: pex
 	$(PYTHON_EXE) layout/plot.py build/magic/aq_core.gds doc/plots/core_layout.png

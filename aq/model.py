@@ -10,8 +10,12 @@ The DAC's unit current and base come from a run of aq_bias and aq_dac alone.
 The law ln(f / F_REF) = A x + B x^2, x = ln(I_tail / I_REF), is fitted to
 settled closed-loop runs of the whole macro at codes 0, 64 and 127, and
 amplitude, DC level and t90 come from the run at code 64. The SystemVerilog
-model then runs in Icarus at codes 0, 16, 42, 64 and 127 and is compared with
-the transistors at each.
+model then runs in Icarus and is compared with the transistors at six other
+codes, spread over the range, none of which sets a parameter.
+
+The law still comes from closed-loop runs. A model built from block runs
+alone missed the transistors by 2 to 54% (the records of the attempts are
+in doc/attempts), so it is not the one judged here.
 """
 
 import argparse
@@ -23,7 +27,9 @@ import sys
 from aq import rawfile, signal, trim
 
 ROOT = trim.ROOT
-CODES = (0, 16, 42, 64, 127)
+FIT_CODES = (0, 64, 127)
+COMPARED_CODES = (5, 30, 45, 80, 100, 122)
+CODES = tuple(sorted(FIT_CODES + COMPARED_CODES))
 WINDOW_S = (12e-6, 22e-6)
 STOP_S = 22e-6
 DAC_STOP_S = 20e-6
@@ -147,6 +153,10 @@ def run_model(workdir, params):
     header = workdir / "aq_osc_params.svh"
     lines = ["// aq_osc_params.svh : written by aq/model.py from this corner's runs"]
     lines += [f"`define {name} {value:.9e}" for name, value in params.items()]
+    overrides = ", ".join(f".{name}(`{name})" for name in params)
+    lines += [f"`define AQ_OSC_PARAMS #({overrides})",
+              f"`define AQ_OSC_NCODES {len(CODES)}",
+              "`define AQ_OSC_CODES '{" + ", ".join(str(code) for code in CODES) + "}"]
     header.write_text("\n".join(lines) + "\n")
     binary = workdir / "aq_osc.vvp"
     compile_ = subprocess.run(["iverilog", "-g2012", "-I", str(workdir), "-o", str(binary),
@@ -190,13 +200,18 @@ def main(argv=None):
         return 1
 
     errors = {code: abs(model[code] - runs[code]["f"]) / runs[code]["f"] * 100 for code in CODES}
+    lines = ["code,f_transistors_hz,f_model_hz,error_pct,role"]
     for code in CODES:
+        role = "fit" if code in FIT_CODES else "compared"
+        lines.append(f"{code},{runs[code]['f']:.6e},{model[code]:.6e},{errors[code]:.4f},{role}")
         print(f"model: code {code:3d}  model {model[code] / 1e6:.4f} MHz  "
-              f"transistors {runs[code]['f'] / 1e6:.4f} MHz  {errors[code]:.2f}%", file=sys.stderr)
+              f"transistors {runs[code]['f'] / 1e6:.4f} MHz  {errors[code]:.2f}%  {role}",
+              file=sys.stderr)
+    (workdir / "model_points.csv").write_text("\n".join(lines) + "\n")
     print(f"law_a = {params['LAW_A']:.6g}")
     print(f"law_b = {params['LAW_B']:.6g}")
     print(f"i_lsb_ua = {params['I_LSB_UA']:.6g}")
-    print(f"f_err_pct = {max(errors.values()):.6g}")
+    print(f"f_err_pct = {max(errors[code] for code in COMPARED_CODES):.6g}")
     return 0
 
 

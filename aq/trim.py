@@ -36,6 +36,8 @@ COMMAND_TIMEOUT_S = 900
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ("aq_bias", "aq_dac", "aq_buf")
 EXTRACTED_CORE = ROOT / "build" / "merged" / "aq_core.spice"
+EXTRACTED_LEAVES = (ROOT / "build" / "merged" / "aq_ddta.spice",
+                    ROOT / "build" / "extracted" / "aq_rc.spice")
 
 
 class TrimError(RuntimeError):
@@ -249,7 +251,8 @@ def workspace(name, signoff, corner, temp=None, vdd=None):
     header = workdir / "header.spice"
     subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), corner,
                     *[x for x in (temp, vdd) if x]], check=True)
-    netlists = [EXTRACTED_CORE] + [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
+    netlists = [EXTRACTED_CORE, *EXTRACTED_LEAVES]
+    netlists += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
     for path in netlists:
         if not path.exists():
             raise SystemExit(f"{name}: {path} is missing (run make netlist pex)")

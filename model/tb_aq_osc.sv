@@ -12,14 +12,13 @@ module tb_aq_osc;
     real        iout;
     real        qout;
 
-    aq_osc #(
-        .I_LSB_UA(`I_LSB_UA), .BASE_LSB(`BASE_LSB), .I_REF_UA(`I_REF_UA), .F_REF_HZ(`F_REF_HZ),
-        .LAW_A(`LAW_A), .LAW_B(`LAW_B),
-        .AMP_I_V(`AMP_I_V), .AMP_Q_V(`AMP_Q_V), .DC_I_V(`DC_I_V), .DC_Q_V(`DC_Q_V),
-        .T90_NS(`T90_NS)
-    ) dut (.en(en), .code(code), .iout(iout), .qout(qout));
+    aq_osc `AQ_OSC_PARAMS dut (.en(en), .code(code), .iout(iout), .qout(qout));
 
-    int codes [5];
+    localparam real F_MIN_HZ = 2.5e6;
+    localparam real F_MAX_HZ = 20.0e6;
+
+    int  codes [`AQ_OSC_NCODES];
+    real f_hz;
 
     real previous;
     real crossing;
@@ -39,13 +38,19 @@ module tb_aq_osc;
         previous = iout;
     end
 
+    // An output that is not a number, once enabled, stops the bench.
+    always @(iout or qout) begin
+        if (en && (iout != iout || qout != qout))
+            $fatal(1, "model: unknown output at %0t ns (code %0d)", $realtime, code);
+    end
+
     initial begin
         en       = 1'b0;
         code     = 7'd0;
         counting = 1'b0;
         previous = `DC_I_V;
         #1000 en = 1'b1;
-        codes = '{0, 16, 42, 64, 127};
+        codes = `AQ_OSC_CODES;
         foreach (codes[k]) begin
             code = codes[k][6:0];
             #4000;
@@ -54,7 +59,11 @@ module tb_aq_osc;
             #20000;
             counting = 1'b0;
             if (count < 3) $fatal(1, "model: no oscillation at code %0d", codes[k]);
-            $display("model_f_code%0d_hz = %.9e", codes[k], (count - 1) / ((last - first) * 1.0e-9));
+            f_hz = (count - 1) / ((last - first) * 1.0e-9);
+            if (f_hz < F_MIN_HZ || f_hz > F_MAX_HZ)
+                $fatal(1, "model: %.4g MHz at code %0d is outside %.1f to %.1f MHz",
+                       f_hz / 1.0e6, codes[k], F_MIN_HZ / 1.0e6, F_MAX_HZ / 1.0e6);
+            $display("model_f_code%0d_hz = %.9e", codes[k], f_hz);
         end
         $finish;
     end
