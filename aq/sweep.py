@@ -236,11 +236,17 @@ def summary(corner, rows):
 
 # ---- plot ------------------------------------------------------------------
 
-def plot(path, rows):
-    import matplotlib
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        raise SweepError("matplotlib is not installed (requirements-plots.txt)") from None
     matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    import matplotlib.pyplot
+    return matplotlib.pyplot
 
+
+def plot(path, rows, plt):
     fig, (axis, step_axis) = plt.subplots(2, 1, figsize=(5, 3.6), dpi=90, sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1.2]})
     for corner in CORNERS:
@@ -288,6 +294,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        plt = pyplot()
         inputs = {corner: corner_inputs(args.run, corner) for corner in CORNERS}
         rows = []
         for corner, (model, points, trimmed) in inputs.items():
@@ -295,7 +302,7 @@ def main(argv=None):
             frequencies, drifts, failures = run_model(model)
             rows += corner_rows(corner, frequencies, drifts, failures, points, trimmed)
         write_csv(CSV_PATH, args.run, rows)
-        plot(PLOT_PATH, rows)
+        plot(PLOT_PATH, rows, plt)
     except (SweepError, OSError, subprocess.SubprocessError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1

@@ -182,3 +182,24 @@ def test_run_resumes_after_a_failed_code():
 def test_run_that_crashes_fails():
     with pytest.raises(sweep.SweepError, match="status 139"):
         sweep.sweep_codes(lambda first: (139, tb_output(range(0, 12)).rsplit("\n", 2)[0]))
+
+
+# ---- whole command ---------------------------------------------------------
+
+def test_command_writes_the_record_and_plot(tmp_path, cases, monkeypatch, capsys):
+    run = run_tree(tmp_path, cases)
+    frequencies = {code: linear_law(code) for code in sweep.CODES if code != 90}
+    monkeypatch.setattr(sweep, "run_model", lambda model: (frequencies, {}, {90: "no_oscillation"}))
+    monkeypatch.setattr(sweep, "CSV_PATH", tmp_path / "doc" / "sweep.csv")
+    monkeypatch.setattr(sweep, "PLOT_PATH", tmp_path / "doc" / "plots" / "sweep.png")
+    assert sweep.main(["--run", str(run)]) == 0
+
+    table = [line for line in (tmp_path / "doc" / "sweep.csv").read_text().splitlines()
+             if not line.startswith("#")]
+    assert len(table) == 1 + 3 * 128
+    assert sum(line.endswith(",no_oscillation") for line in table) == 3
+    png = (tmp_path / "doc" / "plots" / "sweep.png").read_bytes()
+    assert png.startswith(b"\x89PNG") and len(png) < 100_000
+    text = capsys.readouterr().out
+    assert text.count("trimmed code 50") == 3
+    assert "failures: 90 no_oscillation" in text
