@@ -103,13 +103,12 @@ lvs: layout
 # configurations list as their extraction; signoff extract checks each
 # against its schematic and Magic's capacitance.
 pex: layout
-	signoff extract signoff/extract.toml aq_ddta aq_core --to build/magic
+	signoff extract signoff/extract.toml aq_ddta aq_rc aq_core --to build/magic
 	@mkdir -p build/merged
 	$(PYTHON) layout/merge.py build/magic/aq_ddta.spice build/merged/aq_ddta.spice
 	$(PYTHON) layout/merge.py build/magic/aq_core.spice build/merged/aq_core.spice
 	signoff extract signoff/aq_ddta.toml aq_ddta
 	signoff extract signoff/aq_core.toml aq_core
-	signoff extract signoff/arago_quad.toml aq_rc
 
 layout-plot: pex
 	$(PYTHON_EXE) layout/plot.py build/magic/aq_core.gds doc/plots/core_layout.png

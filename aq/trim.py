@@ -37,7 +37,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ("aq_bias", "aq_dac", "aq_buf")
 EXTRACTED_CORE = ROOT / "build" / "merged" / "aq_core.spice"
 EXTRACTED_LEAVES = (ROOT / "build" / "merged" / "aq_ddta.spice",
-                    ROOT / "build" / "extracted" / "aq_rc.spice")
+                    ROOT / "build" / "magic" / "aq_rc.spice")
 
 
 class TrimError(RuntimeError):
