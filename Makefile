@@ -7,6 +7,8 @@ TEMP   ?=
 VDD    ?=
 BENCH  ?= osc
 PYTHON ?= python3
+LABEL  ?=
+RUN    ?=
 
 LEAVES  := aq_core aq_ddta aq_rc aq_bias aq_dac aq_buf
 SOURCES := $(wildcard cells/src/*.cir)
@@ -43,6 +45,10 @@ build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@mkdir -p build && touch $@
 
+build/plots.stamp: requirements-plots.txt build/requirements.stamp
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-plots.txt
+	@mkdir -p build && touch $@
+
 trim: netlist pex build/requirements.stamp
 	$(PYTHON) -m aq.trim --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
@@ -77,8 +83,12 @@ build/crossings/%.out: netlist pex
 
 # ---- datasheet curves, from the last sign-off run ----------------------
 
-plots:
+plots: build/plots.stamp
 	$(PYTHON) doc/plots.py build/signoff/arago_quad/spec
+
+# The sweep's outputs are committed files, so the datasheet reads them as they are.
+datasheet: plots
+	$(PYTHON) doc/datasheet.py --run build/signoff $(if $(LABEL),--label "$(LABEL)")
 
 # ---- drawn core ------------------------------------------------------------
 
@@ -113,11 +123,10 @@ pex: layout
 layout-plot: pex
 	$(PYTHON_EXE) layout/plot.py build/magic/aq_core.gds doc/plots/core_layout.png
 
-# ---- not built yet --------------------------------------------------------
+# ---- the model at every code, from the last sign-off run -------------------
 
-datasheet sweep:
-	@echo "make $@: not built yet"
-	@exit 1
+sweep: build/plots.stamp
+	$(PYTHON) -m aq.sweep $(if $(RUN),--run $(RUN))
 
 clean:
 	rm -rf build

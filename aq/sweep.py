@@ -59,7 +59,7 @@ def corner_inputs(run, corner):
 def read_points(path):
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
-    if not rows or [name.strip() for name in rows[0]] != POINTS_HEADER:
+    if not rows or [name.strip() for name in rows[0]][:len(POINTS_HEADER)] != POINTS_HEADER:
         raise SweepError(f"{path}: header is not {','.join(POINTS_HEADER)}")
     points = {}
     for number, row in enumerate(rows[1:], start=2):

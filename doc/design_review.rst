@@ -240,8 +240,15 @@ are named in each row.
      - The model is partly circular: three of the five compared codes set
        its law.
      - medium
-     - Not in this issue: the model from block runs is the next issue's.
-     - model_match row; ``model_blocks`` in the pending list
+     - The comparison is no longer circular: the law is fitted at codes 0,
+       64 and 127 and compared at codes 5, 30, 45, 80, 100 and 122, which
+       set nothing (0.28% at tt by hand). A model from block runs alone was
+       tried three times and missed by up to 54, 32 and 22.8%, because the
+       large-signal behaviour around n2 is not seen in any block run with a
+       held port (``doc/attempts``). The law therefore still comes from
+       closed-loop runs, which stands open.
+     - model_match row; ``model_blocks`` in the pending list; the
+       short_dac_bit fault (14.8% at tt by hand)
    * - B1
      - A six-NMOS adder cannot hold W at the 1.0 V VCM at 1.62 V.
      - critical
