@@ -126,7 +126,7 @@ layout-plot: pex
 # ---- the model at every code, from the last sign-off run -------------------
 
 sweep: build/plots.stamp
-	$(PYTHON) -m aq.sweep $(if $(RUN),--run $(RUN))
+	$(PYTHON) -m aq.sweep $(if $(RUN),--run $(RUN)) $(if $(LABEL),--label "$(LABEL)")
 
 clean:
 	rm -rf build

@@ -288,6 +288,37 @@ def expected_runs(spec, corners):
     return {corner: count for corner in spec.get("corners", corners)}
 
 
+def run_figures(folder, figure):
+    """Values of one figure read from each run's logs, for a row that signoff
+    leaves out of values.csv because some of its runs gave no value."""
+    bench, name = figure.split(".", 1)
+    runs = folder / "spec" / bench
+    if not runs.is_dir():
+        return []
+    found = []
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+    for path in sorted(runs.iterdir()):
+        if not path.is_dir():
+            continue
+        text = "".join(log.read_text(errors="replace") for log in sorted(path.glob("*.log")))
+        match = pattern.search(text)
+        if match is None:
+            continue
+        corner = next((c for c in ("ss_cold", "ff_hot", "tt") if path.name.startswith(c)), None)
+        if corner is None:
+            raise DatasheetError(f"{path}: no corner in the run folder's name")
+        rest = path.name[len(corner):].strip("_").split("_")
+        where = [corner]
+        while rest and rest[0]:
+            word = rest.pop(0)
+            if word in ("sample", "temp", "vdd") and rest:
+                value = rest.pop(0)
+                where.append(f"sample {value}" if word == "sample" else f"{word}={value}")
+        found.append({"row": None, "where": " ".join(where), "value": float(match.group(1)),
+                      "netlist": "logs"})
+    return found
+
+
 def characteristics(run, configs):
     """Rows of every configuration, with the run's verdicts."""
     rows, verdicts = [], {}
@@ -310,6 +341,10 @@ def characteristics(run, configs):
             if spec is None:
                 raise DatasheetError(f"{where}: no row of {configs / name}.toml has this text")
             own = [entry for entry in values if entry["row"] == spec["name"]]
+            from_logs = False
+            if not own and line["Status"].strip() == "not measured":
+                own = run_figures(folder, spec["figure"])
+                from_logs = bool(own)
             try:
                 worst = float(line["Worst"]) if line["Worst"] else None
             except ValueError:
@@ -338,8 +373,9 @@ def characteristics(run, configs):
                 "typical": typical(own),
                 "unit": line["Unit"],
                 "source": source(folder, spec["figure"].split(".")[0],
-                                 {entry["netlist"] for entry in own}),
-                "status": status_word(line["Status"], spec.get("stretch", False), where),
+                                 {"schematic"} if from_logs else {entry["netlist"] for entry in own}),
+                "status": ("unmet" if from_logs else
+                           status_word(line["Status"], spec.get("stretch", False), where)),
                 "missing": missing,
                 "samples": spec.get("samples"),
                 "at": spec.get("at"),
@@ -571,7 +607,10 @@ def electrical(rows, verdicts, corners, label):
     if missed:
         parts.append(paragraph("Runs that gave no value, because the outputs did not "
                                "settle or a measurement failed, are counted below. A run "
-                               "that gives no value fails its row."))
+                               "that gives no value fails its row, and the sign-off leaves "
+                               "such a row's figures out of its table, so the worst and "
+                               "typical figures above are read from the logs of the runs "
+                               "that gave one."))
         parts.append("\n".join(missed))
     return "\n\n".join(parts)
 
@@ -643,9 +682,10 @@ def curves(doc, label):
     sweep = need(doc / "sweep.csv", "make sweep writes it")
     if not sweep.read_text().strip():
         raise DatasheetError(f"{sweep} is empty")
-    sweep_commit = committed_in(sweep)
+    sweep_run = re.search(r"^# from (.+?) in \S+ \(model and trim benches\)$", sweep.read_text(), re.M)
+    if sweep_run is None:
+        raise DatasheetError(f"{sweep}: its header does not name the run it was made from")
     layout_commit = committed_in(plots / "core_layout.png")
-    sweep_source = f" of commit {sweep_commit}" if sweep_commit else ""
     layout_source = f", committed in {layout_commit}" if layout_commit else ""
     figures = [
         ("iq_tt.png", f"IOUT and QOUT at tt after trim, the final run of the trim bench "
@@ -653,7 +693,9 @@ def curves(doc, label):
         ("law.png", f"Frequency against the measured tail current at codes 0, 42 and 127 "
                     f"at the three corners, from the osc bench in {label}."),
         ("sweep.png", f"Frequency of the real-number model against code at the three "
-                      f"corners, from ``make sweep`` (``doc/sweep.csv``{sweep_source})."),
+                      f"corners, from ``make sweep`` on the model benches of "
+                      f"{sweep_run.group(1)}, with the transistor points of those "
+                      f"benches."),
         ("startup.png", f"Start-up envelope of IOUT and QOUT at tt after enable, codes 64 "
                         f"and 0, from the startup bench in {label}."),
         ("noise.png", f"Input-referred noise density of the extracted aq_ddta at tt, from "
