@@ -19,6 +19,7 @@ in doc/attempts), so it is not the one judged here.
 """
 
 import argparse
+import concurrent.futures
 import math
 import re
 import subprocess
@@ -33,6 +34,7 @@ CODES = tuple(sorted(FIT_CODES + COMPARED_CODES))
 WINDOW_S = (12e-6, 22e-6)
 STOP_S = 22e-6
 DAC_STOP_S = 20e-6
+SESSIONS = 3
 
 
 class ModelError(RuntimeError):
@@ -103,23 +105,46 @@ def dac_run(workdir, header, netlists):
 
 # ---- closed-loop runs ------------------------------------------------------
 
-def closed_loop(session):
-    runs = {}
-    for code in CODES:
-        t, i, q, _ = trim.run_code(session, code, STOP_S)
-        start, stop = WINDOW_S
-        window = (t >= start) & (t <= stop)
-        runs[code] = {
-            "f": signal.frequency(t, i, start, stop),
-            "amp_i": signal.amplitude(t, i, start, stop),
-            "amp_q": signal.amplitude(t, q, start, stop),
-            "dc_i": float(i[window].mean()),
-            "dc_q": float(q[window].mean()),
-            "t90": max(signal.t90(t, i, trim.ENABLE_S, WINDOW_S),
-                       signal.t90(t, q, trim.ENABLE_S, WINDOW_S)),
-        }
-        print(f"model: code {code:3d}  {runs[code]['f'] / 1e6:.4f} MHz", file=sys.stderr)
+def closed_loop(deck, workdir):
+    """The codes in three ngspice sessions at once, each in its own folder.
+
+    The model bench is the last to finish in a sign-off run, and alone in the
+    planted-fault pass, so its runs are spread over three processes of one
+    thread each."""
+    groups = [CODES[k::SESSIONS] for k in range(SESSIONS)]
+    with concurrent.futures.ThreadPoolExecutor(SESSIONS) as pool:
+        parts = pool.map(lambda job: session_runs(deck, workdir / f"session{job[0]}", job[1]),
+                         enumerate(groups))
+        runs = {}
+        for part in parts:
+            runs.update(part)
     return runs
+
+
+def session_runs(deck, folder, codes):
+    folder.mkdir(exist_ok=True)
+    session = trim.Session(deck, folder)
+    try:
+        return {code: code_figures(session, code) for code in codes}
+    finally:
+        session.close()
+
+
+def code_figures(session, code):
+    t, i, q, _ = trim.run_code(session, code, STOP_S)
+    start, stop = WINDOW_S
+    window = (t >= start) & (t <= stop)
+    figures = {
+        "f": signal.frequency(t, i, start, stop),
+        "amp_i": signal.amplitude(t, i, start, stop),
+        "amp_q": signal.amplitude(t, q, start, stop),
+        "dc_i": float(i[window].mean()),
+        "dc_q": float(q[window].mean()),
+        "t90": max(signal.t90(t, i, trim.ENABLE_S, WINDOW_S),
+                   signal.t90(t, q, trim.ENABLE_S, WINDOW_S)),
+    }
+    print(f"model: code {code:3d}  {figures['f'] / 1e6:.4f} MHz", file=sys.stderr)
+    return figures
 
 
 def parameters(lsb_ua, base_lsb, runs):
@@ -187,11 +212,7 @@ def main(argv=None):
     try:
         trim.check_extracted(netlists)
         lsb_ua, base_lsb = dac_run(workdir, header, netlists)
-        session = trim.Session(trim.write_deck(workdir, header, netlists), workdir)
-        try:
-            runs = closed_loop(session)
-        finally:
-            session.close()
+        runs = closed_loop(trim.write_deck(workdir, header, netlists), workdir)
         params = parameters(lsb_ua, base_lsb, runs)
         model = run_model(workdir, params)
     except (ModelError, trim.TrimError, rawfile.RawFileError, signal.MeasurementError,

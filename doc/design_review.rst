@@ -304,3 +304,55 @@ are named in each row.
        7.35 MHz, code 127 at ss_cold 8.65 MHz, exponent 0.474 at tt (CI run
        of commit c1c31ae).
      - range rows; reach rows with ``at``; dac_base row
+
+3. Findings while the model and the estimates were built
+========================================================
+
+The findings below came up while the model, the sweep, the phase-noise
+estimate and the datasheet were built, from runs by hand at tt on the
+extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The core built from its two extracted leaves, with ideal tails and no
+       buffers, runs at 11.60 MHz at tt, code 127, 1.7% under the flat
+       extracted core in the whole macro (11.80 MHz); at code 0 the two
+       agree (5.237 and 5.239 MHz).
+     - medium
+     - None: any model from the leaves' ports starts with that error at the
+       high codes, which is part of why a model from block runs stays open
+       (finding A6).
+     - ``doc/attempts/model_blocks_4.rst``; ``model_blocks`` in the pending
+       list
+   * - E2
+     - The extracted RC array holds 150 fF of wiring between N1 and N2, a
+       coupling between the two integrator nodes that shifts the I/Q phase.
+     - low
+     - None needed so far: it is in every extracted run, and phase_err holds
+       at 1.72 deg at most over the 60 samples.
+     - phase_err row on the extracted core
+   * - E3
+     - Cut at n1 at its operating point, the loop is far from marginal: its
+       gain first reaches 0 deg at 10.5 MHz with a magnitude of 0.64, and
+       its quality factor is 0.59 (the two-integrator loop of the plan gives
+       about 0.7), so the amplitude is held by heavy clamping.
+     - medium
+     - None in this issue: the same clamping is the cause of the thd row.
+       The phase-noise estimate takes its Q from this cut and says so.
+     - pnoise bench (q_loop printed); thd row
+   * - E4
+     - CI on commit 22b7f57 took 2405 s, over the 40 minutes aimed at, with
+       the model bench at nine codes and the phase-noise bench added; the
+       model bench ended last, and alone in the planted-fault pass.
+     - medium
+     - The model bench runs its nine codes in three ngspice sessions of one
+       thread each (93 s instead of 188 s at tt, same figures).
+     - the wall time printed at the end of every CI log
