@@ -5,7 +5,7 @@ Model from block runs, attempt 4: harmonic balance on two-port block runs
 
 Change: the extracted aq_ddta and aq_rc in the core's connection, tails fed
 by the bench at the DAC's unit current of the corner, with n1 and n2 both
-driven by sinusoids (so that neither side latches). For given f, |n1|, |n2|
+driven by sinusoids (so that neither side latches). For a given frequency, amplitude at n1, amplitude at n2
 and the phase of n2, a 3 us transient run gives the fundamental currents of
 the two sources. A Newton search over those four unknowns (five runs a step,
 three to five steps) finds where both currents vanish, which is the
