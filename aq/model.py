@@ -47,16 +47,7 @@ DAC_DECK = """dac block run for the model
 .include {header}
 {netlists}
 .param code=0
-.func bit(c,k) {{floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}}
-Vdd   vdd 0 {{vdd}}
-Ren   vdd en 1k
-Vc6   c6 0 {{vdd*bit(code,6)}}
-Vc5   c5 0 {{vdd*bit(code,5)}}
-Vc4   c4 0 {{vdd*bit(code,4)}}
-Vc3   c3 0 {{vdd*bit(code,3)}}
-Vc2   c2 0 {{vdd*bit(code,2)}}
-Vc1   c1 0 {{vdd*bit(code,1)}}
-Vc0   c0 0 {{vdd*bit(code,0)}}
+.include {static_code}
 Xbias vdd 0 en iref vbn vcm aq_bias
 Xdac  vdd 0 en c6 c5 c4 c3 c2 c1 c0 iref t7 t6 t5 t4 t3 t2 t1 t0 aq_dac
 Vt7   t7 0 0.3
@@ -87,7 +78,7 @@ echo "dac_tail127 = $&tail127"
 
 def dac_run(workdir, header, netlists):
     deck = workdir / "model_dac.sp"
-    deck.write_text(DAC_DECK.format(header=header,
+    deck.write_text(DAC_DECK.format(header=header, static_code=ROOT / "benches" / "static_code.spice",
                                     netlists="\n".join(f".include {path}" for path in netlists),
                                     start=DAC_STOP_S * 0.8, stop=DAC_STOP_S))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, text=True,

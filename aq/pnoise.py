@@ -137,18 +137,7 @@ LOOP_DECK = """pnoise loop: aq_ddta and aq_rc in the core connection, cut at n1
 {netlists}
 .include {mixer_load}
 .param code={code} step=0
-.func bit(c,k) {{floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}}
-
-* supply, enable and code
-Vdd    vdd 0 {{vdd}}
-Ren    vdd en 1k
-Vc6    c6 0 {{vdd*bit(code,6)}}
-Vc5    c5 0 {{vdd*bit(code,5)}}
-Vc4    c4 0 {{vdd*bit(code,4)}}
-Vc3    c3 0 {{vdd*bit(code,3)}}
-Vc2    c2 0 {{vdd*bit(code,2)}}
-Vc1    c1 0 {{vdd*bit(code,1)}}
-Vc0    c0 0 {{vdd*bit(code,0)}}
+.include {static_code}
 
 * bias and DAC
 Xbias  vdd 0 en iref vbn vcm aq_bias
@@ -251,7 +240,8 @@ def loop_runs(workdir, header, netlists, code, f0):
     deck = workdir / "pnoise_loop.sp"
     deck.write_text(LOOP_DECK.format(
         header=header, netlists="\n".join(f".include {path}" for path in netlists),
-        mixer_load=trim.ROOT / "benches" / "mixer_load.spice", code=code,
+        mixer_load=trim.ROOT / "benches" / "mixer_load.spice",
+        static_code=trim.ROOT / "benches" / "static_code.spice", code=code,
         points=1501, f_start=0.5 * f0, f_stop=2.0 * f0, f0=f0, offset=OFFSET_HZ,
         tail_step=TAIL_STEP))
     try:
