@@ -7,8 +7,8 @@
     python3 -m aq.model --signoff         as the model bench of signoff
 
 The DAC's unit current and base come from a run of aq_bias and aq_dac alone.
-The law ln(f / F_REF) = A x + B x^2, x = ln(I_tail / I_REF), is fitted to
-settled closed-loop runs of the whole macro at codes 0, 64 and 127, and
+The law ln(f / F_REF) = A x + B x^2 + C x^3, x = ln(I_tail / I_REF), is fitted
+to settled closed-loop runs of the whole macro at codes 0, 20, 64 and 127, and
 amplitude, DC level and t90 come from the run at code 64. The SystemVerilog
 model then runs in Icarus and is compared with the transistors at six other
 codes, spread over the range, none of which sets a parameter.
@@ -28,7 +28,7 @@ import sys
 from aq import rawfile, signal, trim
 
 ROOT = trim.ROOT
-FIT_CODES = (0, 64, 127)
+FIT_CODES = (0, 20, 64, 127)
 COMPARED_CODES = (5, 30, 45, 80, 100, 122)
 CODES = tuple(sorted(FIT_CODES + COMPARED_CODES))
 WINDOW_S = (12e-6, 22e-6)
@@ -139,28 +139,44 @@ def code_figures(session, code):
 
 
 def parameters(lsb_ua, base_lsb, runs):
-    """ln(f / F_REF) = A x + B x^2 with x = ln(I_tail / I_REF), I_REF the tail
-    at code 0, fitted through the runs at codes 0, 64 and 127."""
+    """ln(f / F_REF) = A x + B x^2 + C x^3 with x = ln(I_tail / I_REF), I_REF the
+    tail at code 0, through the runs at the fit codes."""
     tail_ref = lsb_ua * base_lsb
-    x64 = math.log((base_lsb + 64) / base_lsb)
-    x127 = math.log((base_lsb + 127) / base_lsb)
-    y64 = math.log(runs[64]["f"] / runs[0]["f"])
-    y127 = math.log(runs[127]["f"] / runs[0]["f"])
-    curvature = (y127 / x127 - y64 / x64) / (x127 - x64)
+    codes = [code for code in FIT_CODES if code != 0]
+    xs = [math.log((base_lsb + code) / base_lsb) for code in codes]
+    ys = [math.log(runs[code]["f"] / runs[0]["f"]) for code in codes]
+    law_a, law_b, law_c = solve3([[x, x * x, x * x * x] for x in xs], ys)
     middle = runs[64]
     return {
         "I_LSB_UA": lsb_ua,
         "BASE_LSB": base_lsb,
         "I_REF_UA": tail_ref,
         "F_REF_HZ": runs[0]["f"],
-        "LAW_A": y64 / x64 - curvature * x64,
-        "LAW_B": curvature,
+        "LAW_A": law_a,
+        "LAW_B": law_b,
+        "LAW_C": law_c,
         "AMP_I_V": middle["amp_i"],
         "AMP_Q_V": middle["amp_q"],
         "DC_I_V": middle["dc_i"],
         "DC_Q_V": middle["dc_q"],
         "T90_NS": middle["t90"] * 1e9,
     }
+
+
+def solve3(rows, values):
+    """Three linear equations by Cramer's rule."""
+    def det(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = det(rows)
+    if abs(whole) < 1e-12:
+        raise ModelError("the fit codes do not set the law")
+    result = []
+    for column in range(3):
+        swapped = [row[:column] + [value] + row[column + 1:] for row, value in zip(rows, values)]
+        result.append(det(swapped) / whole)
+    return result
 
 
 # ---- the model in Icarus ---------------------------------------------------
@@ -222,6 +238,7 @@ def main(argv=None):
     (workdir / "model_points.csv").write_text("\n".join(lines) + "\n")
     print(f"law_a = {params['LAW_A']:.6g}")
     print(f"law_b = {params['LAW_B']:.6g}")
+    print(f"law_c = {params['LAW_C']:.6g}")
     print(f"i_lsb_ua = {params['I_LSB_UA']:.6g}")
     print(f"f_err_pct = {max(errors[code] for code in COMPARED_CODES):.6g}")
     return 0

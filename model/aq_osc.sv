@@ -9,8 +9,9 @@ module aq_osc #(
     parameter real BASE_LSB   = 32.0,   // DAC base, in LSB
     parameter real I_REF_UA   = 32.0,   // tail at code 0
     parameter real F_REF_HZ   = 5.0e6,  // frequency at code 0
-    parameter real LAW_A      = 0.5,    // ln(f / F_REF) = A x + B x^2
+    parameter real LAW_A      = 0.5,    // ln(f / F_REF) = A x + B x^2 + C x^3
     parameter real LAW_B      = 0.0,    // x = ln(I_tail / I_REF)
+    parameter real LAW_C      = 0.0,
     parameter real AMP_I_V    = 0.2,
     parameter real AMP_Q_V    = 0.2,
     parameter real DC_I_V     = 1.0,
@@ -48,7 +49,7 @@ module aq_osc #(
     always #(STEP_NS) begin
         tail_ua = I_LSB_UA * (BASE_LSB + code);
         x       = $ln(tail_ua / I_REF_UA);
-        f_hz    = F_REF_HZ * $exp(LAW_A * x + LAW_B * x * x);
+        f_hz    = F_REF_HZ * $exp(LAW_A * x + LAW_B * x * x + LAW_C * x * x * x);
         if (en) begin
             phase    = phase + TWO_PI * f_hz * STEP_NS * 1.0e-9;
             if (phase >= TWO_PI) phase = phase - TWO_PI;

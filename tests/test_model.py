@@ -23,14 +23,16 @@ def test_power_law_is_recovered(exponent):
     params = model.parameters(0.98, 32.0, runs_for(law, 0.98, 32.0))
     assert params["LAW_A"] == pytest.approx(exponent, rel=1e-9)
     assert params["LAW_B"] == pytest.approx(0.0, abs=1e-9)
+    assert params["LAW_C"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_bent_law_meets_every_fitted_code():
     law = lambda tail_ua: 2e5 * math.exp(0.6 * math.log(tail_ua) - 0.03 * math.log(tail_ua) ** 2)
     params = model.parameters(1.0, 32.0, runs_for(law, 1.0, 32.0))
-    for code in (0, 16, 42, 64, 127):
+    for code in model.FIT_CODES:
         x = math.log((32 + code) / 32)
-        f = params["F_REF_HZ"] * math.exp(params["LAW_A"] * x + params["LAW_B"] * x * x)
+        f = params["F_REF_HZ"] * math.exp(params["LAW_A"] * x + params["LAW_B"] * x * x
+                                          + params["LAW_C"] * x ** 3)
         assert f == pytest.approx(law(32 + code), rel=1e-9)
 
 
@@ -40,3 +42,16 @@ def test_amplitudes_and_t90_come_from_code_64():
     params = model.parameters(1.0, 32.0, runs)
     assert (params["AMP_I_V"], params["AMP_Q_V"]) == (0.30, 0.20)
     assert params["T90_NS"] == pytest.approx(2500.0)
+
+
+def test_cubic_law_is_recovered():
+    law = lambda tail_ua: 3e5 * math.exp(0.55 * math.log(tail_ua / 28) - 0.04
+                                         * math.log(tail_ua / 28) ** 2
+                                         + 0.01 * math.log(tail_ua / 28) ** 3) * 28 ** 0.55
+    params = model.parameters(1.0, 28.0, runs_for(law, 1.0, 28.0))
+    assert (params["LAW_A"], params["LAW_B"], params["LAW_C"]) == pytest.approx((0.55, -0.04, 0.01))
+
+
+def test_compared_codes_set_nothing():
+    assert not set(model.FIT_CODES) & set(model.COMPARED_CODES)
+    assert len(model.COMPARED_CODES) >= 6
