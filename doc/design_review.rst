@@ -240,12 +240,13 @@ are named in each row.
      - The model is partly circular: three of the five compared codes set
        its law.
      - medium
-     - The comparison is no longer circular: the law is fitted at codes 0,
-       64 and 127 and compared at codes 5, 30, 45, 80, 100 and 122, which
-       set nothing (0.28% at tt by hand). A model from block runs alone was
-       tried three times and missed by up to 54, 32 and 22.8%, because the
+     - The comparison is no longer circular: the law, cubic in the log of
+       the tail current, is fitted at codes 0, 20, 64 and 127 and compared
+       at codes 5, 30, 45, 80, 100 and 122, which set nothing (0.17% at tt
+       and 0.64% at ff_hot by hand). A model from block runs alone was tried
+       four times and missed by up to 54, 32, 22.8 and 3.4%, because the
        large-signal behaviour around n2 is not seen in any block run with a
-       held port (``doc/attempts``). The law therefore still comes from
+       held or sinusoidal port (``doc/attempts``). The law therefore still comes from
        closed-loop runs, which stands open.
      - model_match row; ``model_blocks`` in the pending list; the
        short_dac_bit fault (14.8% at tt by hand)
