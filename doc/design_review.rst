@@ -243,13 +243,15 @@ are named in each row.
      - The comparison is no longer circular: the law, cubic in the log of
        the tail current, is fitted at codes 0, 20, 64 and 127 and compared
        at codes 5, 30, 45, 80, 100 and 122, which set nothing (0.17% at tt
-       and 0.64% at ff_hot by hand). A model from block runs alone was tried
-       four times and missed by up to 54, 32, 22.8 and 3.4%, because the
-       large-signal behaviour around n2 is not seen in any block run with a
-       held or sinusoidal port (``doc/attempts``). The law therefore still comes from
-       closed-loop runs, which stands open.
+       and 0.63% at ff_hot in the CI run of commit 61190ab). A model from
+       block runs alone was tried four times and missed by up to 54, 32,
+       22.8 and 3.4%, because the large-signal behaviour around n2 is not
+       seen in any block run with a held or sinusoidal port
+       (``doc/attempts``). The law therefore still comes from closed-loop
+       runs, which stands open.
      - model_match row; ``model_blocks`` in the pending list; the
-       short_dac_bit fault (14.8% at tt by hand)
+       short_dac_bit fault (caught at 12.8 to 14.5% in the CI run of commit
+       61190ab)
    * - B1
      - A six-NMOS adder cannot hold W at the 1.0 V VCM at 1.62 V.
      - critical
@@ -354,6 +356,11 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
        the model bench at nine codes and the phase-noise bench added; the
        model bench ended last, and alone in the planted-fault pass.
      - medium
-     - The model bench runs its nine codes in three ngspice sessions of one
-       thread each (93 s instead of 188 s at tt, same figures).
+     - The model bench runs its codes in three ngspice sessions of one
+       thread each (93 s instead of 188 s at tt, same figures), and the
+       planted-fault pass fell from 190 to 114 s. The CI run of commit
+       61190ab still took 2531 s: the 63 trims of the trim bench take about
+       19 minutes of the 8 cores, and the model, phase-noise, drift and
+       reach benches are scheduled after them. Not met; the production
+       trim's search was left as it is.
      - the wall time printed at the end of every CI log
