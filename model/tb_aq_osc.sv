@@ -41,7 +41,7 @@ module tb_aq_osc;
     // An output that is not a number, once enabled, stops the bench.
     always @(iout or qout) begin
         if (en && (iout != iout || qout != qout))
-            $fatal(1, "model: unknown output at %0t ns (code %0d)", $realtime, code);
+            $fatal(1, "model: unknown output at %.1f ns (code %0d)", $realtime, code);
     end
 
     initial begin

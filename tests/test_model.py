@@ -55,3 +55,28 @@ def test_cubic_law_is_recovered():
 def test_compared_codes_set_nothing():
     assert not set(model.FIT_CODES) & set(model.COMPARED_CODES)
     assert len(model.COMPARED_CODES) >= 6
+
+
+# ---- the testbench around the model, in Icarus ----
+
+PARAMS = {"I_LSB_UA": 0.976, "BASE_LSB": 28.0, "I_REF_UA": 27.33, "F_REF_HZ": 5.24e6,
+          "LAW_A": 0.47, "LAW_B": 0.0, "LAW_C": 0.0, "AMP_I_V": 0.25, "AMP_Q_V": 0.26,
+          "DC_I_V": 0.9, "DC_Q_V": 0.9, "T90_NS": 1500.0}
+
+
+def test_testbench_reads_every_code(tmp_path):
+    found = model.run_model(tmp_path, PARAMS)
+    assert sorted(found) == sorted(model.CODES)
+    assert found[0] == pytest.approx(5.24e6, rel=1e-3)
+
+
+def test_testbench_stops_on_a_frequency_out_of_band(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, {**PARAMS, "F_REF_HZ": 40e6})
+    assert "outside" in (tmp_path / "model_icarus.log").read_text()
+
+
+def test_testbench_stops_on_an_unknown_output(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, {**PARAMS, "I_REF_UA": 0.0})
+    assert "unknown output" in (tmp_path / "model_icarus.log").read_text()
