@@ -359,8 +359,10 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
      - The model bench runs its codes in three ngspice sessions of one
        thread each (93 s instead of 188 s at tt, same figures), and the
        planted-fault pass fell from 190 to 114 s. The CI run of commit
-       61190ab still took 2531 s: the 63 trims of the trim bench take about
-       19 minutes of the 8 cores, and the model, phase-noise, drift and
-       reach benches are scheduled after them. Not met; the production
-       trim's search was left as it is.
+       61190ab still took 2531 s, and the run of commit 1dcb82b, with the
+       same benches, 2065 s: the 63 trims of the trim bench take about 19
+       minutes of the 8 cores, the model, phase-noise, drift and reach
+       benches are scheduled after them, and the machine's speed varies by
+       several minutes from run to run. The production trim's search was
+       left as it is.
      - the wall time printed at the end of every CI log
