@@ -40,7 +40,7 @@ TAIL_STEP = 0.02
 MAX_DC_OFFSET_V = 0.3
 MIN_VCM_V = 0.5
 LOOP_TIMEOUT_S = 900
-REPEAT_TOLERANCE = 1e-3
+NODE_TOLERANCE = 1e-3
 
 
 class PnoiseError(RuntimeError):
@@ -110,23 +110,25 @@ def dbc(value):
 # ---- trim and the running amplitude ----------------------------------------
 
 def running_figures(workdir, header, netlists):
-    """Trimmed code, f0 and the swing of n1 in the final window."""
+    """Trimmed code, f0 and the swing of n1 in the final window.
+
+    After the trim, trim_CODE.raw holds the final run of the kept code: its
+    search runs came before it, and the second look runs other codes only."""
     session = trim.Session(trim.write_deck(workdir, header, netlists), workdir)
     try:
         code, figures = trim.trim_code(session)
-        session.command(f"alterparam code={code}")
-        session.command("reset")
-        session.command(f"tran 1n {trim.FINAL_STOP_S} 0 2n")
-        session.command("write pnoise_final.raw v(xtop.xsignal.i) v(iout)")
     finally:
         session.close()
-    plot = rawfile.read(workdir / "pnoise_final.raw")[-1]
+    plot = rawfile.read(workdir / f"trim_{code}.raw")[-1]
     start, stop = trim.FINAL_WINDOW_S
-    node = plot["v(xtop.xsignal.i)"]
+    if plot["time"][-1] < stop:
+        raise PnoiseError(f"trim_{code}.raw ends at {plot['time'][-1] * 1e6:.1f} us, "
+                          "before the final window")
+    node = plot[trim.CORE_I_NODE]
     f0 = signal.frequency(plot["time"], node, start, stop)
-    if abs(f0 / (figures["f_mhz"] * 1e6) - 1) > REPEAT_TOLERANCE:
-        raise PnoiseError(f"the run at code {code} gave {f0 / 1e6:.4f} MHz, the trim's final run "
-                          f"{figures['f_mhz']:.4f} MHz")
+    if abs(f0 / (figures["f_mhz"] * 1e6) - 1) > NODE_TOLERANCE:
+        raise PnoiseError(f"n1 at code {code} runs at {f0 / 1e6:.4f} MHz, the trim's final run "
+                          f"{figures['f_mhz']:.4f} MHz at IOUT")
     return {"code": code, "f0": f0, "amplitude": signal.amplitude(plot["time"], node, start, stop)}
 
 

@@ -36,6 +36,7 @@ COMMAND_TIMEOUT_S = 900
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ("aq_bias", "aq_dac", "aq_buf")
 EXTRACTED_CORE = ROOT / "build" / "merged" / "aq_core.spice"
+CORE_I_NODE = "v(xtop.xsignal.i)"
 EXTRACTED_LEAVES = (ROOT / "build" / "merged" / "aq_ddta.spice",
                     ROOT / "build" / "magic" / "aq_rc.spice")
 
@@ -116,11 +117,13 @@ def write_deck(workdir, header, netlists):
 
 
 def run_code(session, code, stop):
+    """Runs one code; trim_CODE.raw keeps the core's I node too, for the
+    phase-noise bench, which refers its noise there."""
     session.command(f"alterparam code={code}")
     session.command("reset")
     session.command(f"tran 1n {stop} 0 2n")
     name = f"trim_{code}.raw"
-    session.command(f"write {name} v(iout) v(qout) i(vdd)")
+    session.command(f"write {name} v(iout) v(qout) i(vdd) {CORE_I_NODE}")
     plot = rawfile.read(session.workdir / name)[-1]
     return plot["time"], plot["v(iout)"], plot["v(qout)"], plot["i(vdd)"]
 
