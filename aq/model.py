@@ -14,7 +14,7 @@ model then runs in Icarus and is compared with the transistors at six other
 codes, spread over the range, none of which sets a parameter.
 
 The law still comes from closed-loop runs. A model built from block runs
-alone missed the transistors by 2 to 54% (the records of the attempts are
+alone missed the transistors by 3.4 to 54% (the records of the attempts are
 in doc/attempts), so it is not the one judged here.
 """
 
