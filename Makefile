@@ -30,7 +30,7 @@ cells/%.sch cells/%.sym: cells/src/%.cir cells/schgen.tcl
 
 netlist: $(NETLIST) $(HEADERS)
 
-build/netlist/%.spice: cells/%.sch $(SCHEMS) cells/netlist.tcl
+build/netlist/%.spice: cells/%.sch $(SCHEMS) cells/netlist.tcl cells/spice.tcl
 	tclsh cells/netlist.tcl $* build/netlist
 
 build/corners/%.spice: sim/corners.tcl

@@ -8,10 +8,12 @@
 
 The macro is trimmed at 27 C with the corner's process and supply, and the
 trimmed code is then run at -40 and 85 C. Each temperature has its own
-ngspice session, because the header sets the temperature.
+ngspice session, because the header sets the temperature, and the two
+checks run at once.
 """
 
 import argparse
+import concurrent.futures
 import re
 import sys
 
@@ -69,8 +71,13 @@ def main(argv=None):
         trim.check_extracted(netlists)
         code, f_trim = trimmed_code(workdir, header, netlists)
         frequencies = {TRIM_TEMP: f_trim}
-        for temp in CHECK_TEMPS:
-            frequencies[temp] = frequency_at(workdir, header, netlists, code, temp)
+
+        # both temperatures at once, one ngspice session each
+        with concurrent.futures.ThreadPoolExecutor(len(CHECK_TEMPS)) as pool:
+            runs = {temp: pool.submit(frequency_at, workdir, header, netlists, code, temp)
+                    for temp in CHECK_TEMPS}
+            for temp, run in runs.items():
+                frequencies[temp] = run.result()
     except (trim.TrimError, rawfile.RawFileError, signal.MeasurementError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

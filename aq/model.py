@@ -18,7 +18,6 @@ alone missed the transistors by 3.4 to 54% (the records of the attempts are
 in doc/attempts), so it is not the one judged here.
 """
 
-import argparse
 import concurrent.futures
 import math
 import re
@@ -209,12 +208,7 @@ def run_model(workdir, params):
 # ---- entry -----------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="oscillator model against the transistors")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--signoff", action="store_true")
-    args = parser.parse_args(argv)
-
-    workdir, header, netlists = trim.workspace("model", args.signoff, args.corner)
+    workdir, header, netlists = trim.corner_workspace("model", "oscillator model against the transistors", argv)
 
     try:
         trim.check_extracted(netlists)

@@ -22,10 +22,11 @@ the clamp and the OTA's compression, AM to PM conversion, and the supply's
 noise. S and H are taken at the DC operating point with EN high, where the
 loop grows fast (|1 - H| is about 0.25 at f0 at tt), not at the clamped
 swing. The two low-frequency parts overlap, since the tail noise is also in
-S at the offset, so the sum leans high.
+S at the offset, so the sum leans high. The excess is not all 1/f noise: at
+tt more than half of S at the offset is thermal noise referred through the
+loop's gain there.
 """
 
-import argparse
 import math
 import re
 import subprocess
@@ -212,18 +213,7 @@ echo "pn_w_v = $&pn_w_v"
 ac lin {points} {f_start} {f_stop}
 write pnoise_loop.raw v(n1) v(y1)
 
-noise v(n1) vloop lin 1 {f0} {f0}
-setplot noise1
-echo "pn_s_f0 = $&inoise_spectrum"
-noise v(n1) vloop lin 1 {offset} {offset}
-setplot noise2
-echo "pn_s_offset = $&inoise_spectrum"
-noise v(tail) vloop lin 1 {offset} {offset}
-setplot noise3
-echo "pn_tail_noise = $&onoise_spectrum"
-noise v(vcm) vloop lin 1 {f0} {f0}
-setplot noise4
-echo "pn_vcm_noise = $&onoise_spectrum"
+{noise_runs}
 
 alterparam step={tail_step}
 reset
@@ -234,8 +224,27 @@ echo "pn_done = 1"
 .end
 """
 
+# loop-referred noise at n1, and the noise of the summed tail and of VCM
+NOISE_RUNS = (
+    ("s_f0",       "n1",   "f0",     "inoise"),
+    ("s_offset",   "n1",   "offset", "inoise"),
+    ("tail_noise", "tail", "offset", "onoise"),
+    ("vcm_noise",  "vcm",  "f0",     "onoise"),
+)
+
 LOOP_VALUES = ("tail_a", "vcm_v", "n1_v", "n2_v", "w_v", "s_f0", "s_offset", "tail_noise",
                "vcm_noise", "done")
+
+
+def noise_runs(f0):
+    frequencies = {"f0": f0, "offset": OFFSET_HZ}
+    lines = []
+    for index, (name, node, at, kind) in enumerate(NOISE_RUNS, start=1):
+        frequency = frequencies[at]
+        lines += [f"noise v({node}) vloop lin 1 {frequency} {frequency}",
+                  f"setplot noise{index}",
+                  f'echo "pn_{name} = $&{kind}_spectrum"']
+    return "\n".join(lines)
 
 
 def loop_runs(workdir, header, netlists, code, f0):
@@ -244,7 +253,7 @@ def loop_runs(workdir, header, netlists, code, f0):
         header=header, netlists="\n".join(f".include {path}" for path in netlists),
         mixer_load=trim.ROOT / "benches" / "mixer_load.spice",
         static_code=trim.ROOT / "benches" / "static_code.spice", code=code,
-        points=1501, f_start=0.5 * f0, f_stop=2.0 * f0, f0=f0, offset=OFFSET_HZ,
+        points=1501, f_start=0.5 * f0, f_stop=2.0 * f0, noise_runs=noise_runs(f0),
         tail_step=TAIL_STEP))
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, text=True,
@@ -287,12 +296,7 @@ def check_operating_point(values):
 # ---- entry -------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="phase-noise estimate at 100 kHz offset")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--signoff", action="store_true")
-    args = parser.parse_args(argv)
-
-    workdir, header, netlists = trim.workspace("pnoise", args.signoff, args.corner)
+    workdir, header, netlists = trim.corner_workspace("pnoise", "phase-noise estimate at 100 kHz offset", argv)
     try:
         trim.check_extracted(netlists)
         running = running_figures(workdir, header, netlists)

@@ -27,7 +27,9 @@ TARGET_HZ = 8.00e6
 ENABLE_S = 1e-6
 SEARCH_STOP_S = 8e-6
 SEARCH_WINDOW_S = (5e-6, 8e-6)
+SEARCH_STEP_S = 4e-9
 FINAL_STOP_S = 30e-6
+FINAL_STEP_S = 2e-9
 FINAL_WINDOW_S = (20e-6, 30e-6)
 MIN_AMPLITUDE_V = 0.150
 FLAT_PCT = 2.0
@@ -116,12 +118,12 @@ def write_deck(workdir, header, netlists):
     return deck
 
 
-def run_code(session, code, stop):
+def run_code(session, code, stop, step=FINAL_STEP_S):
     """Runs one code; trim_CODE.raw keeps the core's I node too, for the
     phase-noise bench, which refers its noise there."""
     session.command(f"alterparam code={code}")
     session.command("reset")
-    session.command(f"tran 1n {stop} 0 2n")
+    session.command(f"tran 1n {stop} 0 {step}")
     name = f"trim_{code}.raw"
     session.command(f"write {name} v(iout) v(qout) i(vdd) {CORE_I_NODE}")
     plot = rawfile.read(session.workdir / name)[-1]
@@ -150,7 +152,7 @@ def search(frequency, measured=None):
     return min(candidates, key=lambda c: abs(measure(c) - TARGET_HZ))
 
 
-def refine(measured, code, f_final, final_frequency):
+def refine(measured, code, f_final, final_frequency, search_frequency=None):
     """Second look at the neighbours after the final run.
 
     A search run ends at 8 us, while the amplitude, and with it f, is still
@@ -159,7 +161,13 @@ def refine(measured, code, f_final, final_frequency):
     The neighbours' search figures are scaled by the chosen code's final to
     search ratio; a neighbour that then lands nearer 8.00 MHz is run in full
     by final_frequency(code), which returns Hz, and the nearer of the final
-    runs is kept. Returns the code kept."""
+    runs is kept. The neighbour on the side of 8.00 MHz gets a search run
+    by search_frequency(code), which returns Hz, when the bisection passed it
+    by. Returns the code kept."""
+    toward = code + 1 if f_final < TARGET_HZ else code - 1
+    if search_frequency is not None and 0 <= toward <= 127 and toward not in measured:
+        measured[toward] = search_frequency(toward)
+
     ratio = f_final / measured[code]
     best, best_f = code, f_final
     for other in (code - 1, code + 1):
@@ -175,20 +183,29 @@ def refine(measured, code, f_final, final_frequency):
 def trim_code(session):
     """Search, final run and second look: the code kept and its figures."""
     measured = {}
-    code = search(lambda c: oscillator_frequency(session, c), measured)
-    finals = {code: final(session, code)}
+    finals = {}
 
-    def final_frequency(other):
-        finals[other] = final(session, other)
-        print(f"trim: final run at code {other:3d}  {finals[other]['f_mhz']:.4f} MHz", file=sys.stderr)
-        return finals[other]["f_mhz"] * 1e6
+    def final_frequency(code):
+        finals[code] = final(session, code)
+        print(f"trim: final run at code {code:3d}  {finals[code]['f_mhz']:.4f} MHz", file=sys.stderr)
+        return finals[code]["f_mhz"] * 1e6
 
-    code = refine(measured, code, finals[code]["f_mhz"] * 1e6, final_frequency)
+    def search_frequency(code):
+        return oscillator_frequency(session, code)
+
+    code = search(search_frequency, measured)
+    final_frequency(code)
+
+    code = refine(measured, code, finals[code]["f_mhz"] * 1e6, final_frequency, search_frequency)
     return code, finals[code]
 
 
 def oscillator_frequency(session, code):
-    t, i, _, _ = run_code(session, code, SEARCH_STOP_S)
+    # The search runs at twice the final run's largest step, which takes 40%
+    # off each run. It reads within about 0.2% of the finer step (0.08% low at
+    # tt, 0.17% high at ss_cold), under one code's step, and every figure that
+    # is judged comes from a final run at the finer step.
+    t, i, _, _ = run_code(session, code, SEARCH_STOP_S, SEARCH_STEP_S)
     f = signal.frequency(t, i, *SEARCH_WINDOW_S)
     print(f"trim: code {code:3d}  {f / 1e6:.4f} MHz", file=sys.stderr)
     return f
@@ -260,6 +277,16 @@ def workspace(name, signoff, corner, temp=None, vdd=None):
         if not path.exists():
             raise SystemExit(f"{name}: {path} is missing (run make netlist pex)")
     return workdir, header, netlists
+
+
+def corner_workspace(name, description, argv):
+    """Command line of a bench that runs at one corner, by hand or under
+    signoff: its run folder, model header and cell netlists."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--signoff", action="store_true")
+    args = parser.parse_args(argv)
+    return workspace(name, args.signoff, args.corner)
 
 
 def main(argv=None):

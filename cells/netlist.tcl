@@ -31,40 +31,25 @@ if {![file exists $work/$cell.spice]} {
     exit 1
 }
 
-# device lines of each subckt, continuations joined
+source [file join [file dirname [info script]] spice.tcl]
+
+# ports and devices of each subckt, in a form that compares
 proc subckts {path} {
-    set fh [open $path]
-    set text [regsub -all {'[^']*'} [regsub -all {\n\+} [read $fh] " "] expr]
-    close $fh
     set result [dict create]
-    set name ""
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [string tolower [lindex $words 0]] {
-            .subckt { set name [lindex $words 1]; dict set result $name [list [lrange $words 2 end] {}] }
-            .ends   { set name "" }
-            x*      {
-                if {$name eq ""} { continue }
-                set nodes {}
-                set params {}
-                foreach word [lrange $words 1 end] {
-                    if {[string first = $word] >= 0} {
-                        lassign [split $word =] key value
-                        set key [string tolower $key]
-                        if {$key in {w l nf ad as pd ps}} { lappend params $key=$value }
-                    } else {
-                        lappend nodes $word
-                    }
-                }
-                set model [lindex $nodes end]
-                set nodes [lrange $nodes 0 end-1]
-                if {[string match *res_* $model]} {
-                    set nodes [list {*}[lsort [lrange $nodes 0 1]] [lindex $nodes 2]]
-                }
-                set device [list [string toupper [lindex $words 0]] $nodes $model [lsort $params]]
-                dict set result $name [list [lindex [dict get $result $name] 0] [linsert [lindex [dict get $result $name] 1] end $device]]
+    dict for {name subckt} [read_subckts $path] {
+        set devices {}
+        foreach words [dict get $subckt cards] {
+            lassign [split_card $words] nodes model params
+            set sizes {}
+            dict for {key value} $params {
+                if {$key in {w l nf ad as pd ps}} { lappend sizes $key=$value }
             }
+            if {[string match *res_* $model]} {
+                set nodes [list {*}[lsort [lrange $nodes 0 1]] [lindex $nodes 2]]
+            }
+            lappend devices [list [string toupper [lindex $words 0]] $nodes $model [lsort $sizes]]
         }
+        dict set result $name [list [dict get $subckt ports] $devices]
     }
     return $result
 }

@@ -626,16 +626,19 @@ def span(window):
 def trim_section(results, steps, label):
     target = f"{trim.TARGET_HZ / 1e6:.2f} MHz"
     procedure = "\n".join([
-        f"#. Seven short runs of {seconds(trim.SEARCH_STOP_S)}, each read from "
+        f"#. Seven short runs of {seconds(trim.SEARCH_STOP_S)} at a largest time step of "
+        f"{trim.SEARCH_STEP_S * 1e9:g} ns, each read from "
         f"{span(trim.SEARCH_WINDOW_S)}, set the code one bit at a time from "
         f"CODE[6] down. A bit is kept when the frequency with it set is at most {target}.",
         f"#. The code found and the code above it are compared, and the one nearer "
         f"{target} is taken.",
-        f"#. A final run of {seconds(trim.FINAL_STOP_S)} at that code, read from "
+        f"#. A final run of {seconds(trim.FINAL_STOP_S)} at that code and a largest time "
+        f"step of {trim.FINAL_STEP_S * 1e9:g} ns, read from "
         f"{span(trim.FINAL_WINDOW_S)}, gives the frequency, the "
         f"distortion, the amplitude, the supply current and the phase error.",
         "#. The short runs end while the amplitude, and with it the frequency, is still "
-        "settling. The neighbours' short-run figures are scaled by the chosen code's "
+        "settling. The neighbour on the side of the target gets a short run when the "
+        "search passed it by. The neighbours' short-run figures are then scaled by the chosen code's "
         f"ratio of final to short-run frequency, and a neighbour that then lands nearer "
         f"{target} gets a final run of its own. The code whose final run is nearer "
         f"{target} is kept.",

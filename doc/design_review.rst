@@ -79,12 +79,17 @@ run is named.
    * - R8
      - res_high_po's tc1 makes f drift by about 3.6% at -40 C after a 27 C
        trim.
-     - low
-     - None yet. The drift bench (``aq/drift.py``) reads far more than the
+     - medium
+     - None kept. The drift bench (``aq/drift.py``) reads far more than the
        resistor alone: after a 27 C trim at tt, code 41 runs at 6.865 MHz at
-       -40 C and 8.540 MHz at 85 C, 14.2% against the 3% of the stretch row
-       (run by hand on commit 3b754e0).
-     - drift stretch row in every CI run; ``drift`` in the pending list
+       -40 C and 8.540 MHz at 85 C, 14.2% against the 3% of the stretch row.
+       Both feeds of the compressed loop, the OTA tail and the adder's bias,
+       rise with the constant-gm reference. A CTAT share in both met the row
+       by hand (attempts 1 and 3), and with wider knees (attempt 4) left
+       3.4% at ff_hot, but in the CI run of attempt 4 (commit 61e9ae2)
+       phase_err failed at ff_hot with 2.92 deg, so the bias is as before.
+     - drift stretch row in every CI run; ``doc/attempts/drift_1`` to
+       ``drift_4``; ``drift`` in the pending list
    * - C1
      - A mismatch sample that only rings down from the n1 preset reads a short
        t90 and a good phase, because the bench takes the tail of the ring-down
@@ -349,8 +354,12 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
        about 0.7), so the amplitude is held by heavy clamping.
      - medium
      - None in this issue: the same clamping is the cause of the thd row.
-       The phase-noise estimate takes its Q from this cut and says so.
-     - pnoise bench (q_loop printed); thd row
+       The phase-noise estimate takes its Q from this cut and says so. Three
+       attempts at a lower estimate (sinks at W/L 2, PMOS mirrors at four
+       times the gate area, knees at 0.36 VCM) each slowed the loop and
+       reached -94.1 dBc/Hz at best; none was kept.
+     - pnoise bench (q_loop printed); thd row;
+       ``doc/attempts/pnoise_1`` to ``pnoise_3``
    * - E4
      - CI on commit 22b7f57 took 2405 s, over the 40 minutes aimed at, with
        the model bench at nine codes and the phase-noise bench added; the
@@ -363,6 +372,14 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
        same benches, 2065 s: the 63 trims of the trim bench take about 19
        minutes of the 8 cores, the model, phase-noise, drift and reach
        benches are scheduled after them, and the machine's speed varies by
-       several minutes from run to run. The production trim's search was
-       left as it is.
+       several minutes from run to run. The trim's search runs now take a
+       largest step of 4 ns (final runs 2 ns), its second look searches a
+       neighbour that the bisection passed by, and the drift bench runs its
+       two check temperatures at once. The CI runs of commits 52526f4 and
+       6f1a8f7 took 2102 and 2259 s (arago_quad's spec check 1849 and
+       2033 s). In the second, one trim took 113 s and one start-up sample
+       67 s under the full load, about 15900 s of runs in all, so the margin
+       to 40 minutes is a few minutes only. signoff starts the runs in
+       the order of the rows, and listing the benches otherwise changed
+       nothing.
      - the wall time printed at the end of every CI log

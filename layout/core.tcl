@@ -8,6 +8,7 @@
 set out [file normalize [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]]
 file mkdir $out
 set netlist_dir [file normalize [expr {[info exists env(NETLIST_DIR)] ? $env(NETLIST_DIR) : "build/netlist"}]]
+source [file normalize cells/spice.tcl]
 cd $out
 snap internal
 
@@ -237,47 +238,13 @@ finish aq_rc
 
 # ---- netlist, flattened ----------------------------------------------------
 
-proc read_netlist {path} {
-    set fh [open $path]
-    set text [regsub -all {'[^']*'} [regsub -all {\n\+} [read $fh] " "] q]
-    close $fh
-    set subckts [dict create]
-    set name ""
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [string tolower [lindex $words 0]] {
-            .subckt {
-                set name [lindex $words 1]
-                dict set subckts $name ports [lrange $words 2 end]
-                dict set subckts $name body {}
-            }
-            .ends { set name "" }
-            x* {
-                if {$name eq ""} { continue }
-                dict set subckts $name body [linsert [dict get $subckts $name body] end $words]
-            }
-        }
-    }
-    return $subckts
-}
-
 proc flatten {subckts cell prefix map} {
     set devices {}
-    foreach words [dict get $subckts $cell body] {
+    foreach words [dict get $subckts $cell cards] {
         set instance [lindex $words 0]
-        set nodes {}
-        set params [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                lassign [split $word =] key value
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        set model [lindex $nodes end]
+        lassign [split_card $words] nodes model params
         set nets {}
-        foreach node [lrange $nodes 0 end-1] {
+        foreach node $nodes {
             lappend nets [expr {[dict exists $map $node] ? [dict get $map $node] : "$prefix$node"}]
         }
         if {[dict exists $subckts $model]} {
@@ -291,7 +258,7 @@ proc flatten {subckts cell prefix map} {
     return $devices
 }
 
-set subckts [read_netlist $netlist_dir/aq_ddta.spice]
+set subckts [read_subckts $netlist_dir/aq_ddta.spice]
 set top_map [dict create]
 foreach port [dict get $subckts aq_ddta ports] { dict set top_map $port $port }
 foreach record [flatten $subckts aq_ddta "" $top_map] {

@@ -86,3 +86,35 @@ def test_no_extra_run_when_the_choice_stands():
 
 def test_code_is_kept_when_the_neighbour_reads_further():
     assert trim.refine(FF_HOT_SEARCH, 7, 8.0805e6, lambda code: 7.90e6) == 7
+
+
+# The ss_cold trim of the CI run of commit 52526f4: its search runs passed code
+# 105 by and kept 104 at 0.318%, where the final run of 105 in the CI run of
+# commit 61190ab read 8.0079 MHz. The search figure of 105 here is made up, a
+# step above that of 104.
+
+SS_COLD_SEARCH = {64: 6.6167e6, 96: 7.7398e6, 112: 8.2513e6, 104: 8.0031e6,
+                  100: 7.8771e6, 102: 7.9441e6, 103: 7.9775e6}
+
+
+def test_neighbour_passed_by_gets_a_search_run():
+    searched, asked = [], []
+
+    def search_frequency(code):
+        searched.append(code)
+        return {105: 8.0365e6}[code]
+
+    def final_frequency(code):
+        asked.append(code)
+        return {105: 8.0079e6}[code]
+
+    measured = dict(SS_COLD_SEARCH)
+    assert trim.refine(measured, 104, 7.9745e6, final_frequency, search_frequency) == 105
+    assert searched == [105] and asked == [105]
+
+
+def test_no_search_run_when_the_neighbour_was_searched():
+    searched = []
+    measured = dict(SS_COLD_SEARCH)
+    assert trim.refine(measured, 103, 8.0100e6, lambda code: 7.90e6, searched.append) == 103
+    assert searched == []
