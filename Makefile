@@ -59,7 +59,7 @@ model: netlist pex build/requirements.stamp
 
 test: pytest signoff
 
-pytest: build/requirements.stamp
+pytest: build/plots.stamp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration runs whole, even after one fails.
