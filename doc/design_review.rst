@@ -86,7 +86,7 @@ run is named.
        Both feeds of the compressed loop, the OTA tail and the adder's bias,
        rise with the constant-gm reference. A CTAT share in both met the row
        by hand (attempts 1 and 3), and with wider knees (attempt 4) left
-       3.4% at ff_hot, but in the CI run of attempt 4 (commit 61e9ae2)
+       3.4% at ff_hot, but in the CI run of attempt 4 (commit 61e9ae2, which did not land)
        phase_err failed at ff_hot with 2.92 deg, so the bias is as before.
      - drift stretch row in every CI run; ``doc/attempts/drift_1`` to
        ``drift_4``; ``drift`` in the pending list
@@ -376,7 +376,8 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
        largest step of 4 ns (final runs 2 ns), its second look searches a
        neighbour that the bisection passed by, and the drift bench runs its
        two check temperatures at once. The CI runs of commits 52526f4 and
-       6f1a8f7 took 2102 and 2259 s (arago_quad's spec check 1849 and
+       6f1a8f7 (an earlier session's, which did not land; their changes
+       are in commit bc9cb05) took 2102 and 2259 s (arago_quad's spec check 1849 and
        2033 s). In the second, one trim took 113 s and one start-up sample
        67 s under the full load, about 15900 s of runs in all, so the margin
        to 40 minutes is a few minutes only. signoff starts the runs in

@@ -88,9 +88,9 @@ def test_code_is_kept_when_the_neighbour_reads_further():
     assert trim.refine(FF_HOT_SEARCH, 7, 8.0805e6, lambda code: 7.90e6) == 7
 
 
-# The ss_cold trim of the CI run of commit 52526f4: its search runs passed code
-# 105 by and kept 104 at 0.318%, where the final run of 105 in the CI run of
-# commit 61190ab read 8.0079 MHz. The search figure of 105 here is made up, a
+# The ss_cold trim of the CI run of commit 52526f4 (an earlier session's, not
+# landed): its search runs passed code 105 by and kept 104 at 0.318%, where
+# the final run of 105 in the CI run of commit 61190ab read 8.0079 MHz. The search figure of 105 here is made up, a
 # step above that of 104.
 
 SS_COLD_SEARCH = {64: 6.6167e6, 96: 7.7398e6, 112: 8.2513e6, 104: 8.0031e6,

@@ -11,7 +11,8 @@ range at code 127 at ss_cold (10.6 MHz with attempt 1) left room for the
 larger swing that the wider knees give. The drawn core was redrawn by
 ``layout/core.tcl``, and DRC and LVS of aq_ddta and aq_core passed.
 
-Run: by hand on the source of commit 61e9ae2, extracted core, aq_bias,
+Run: by hand on the source of commit 61e9ae2 (made in an earlier session
+whose commits did not land, so it is not in the history), extracted core, aq_bias,
 aq_dac and aq_buf from their schematics: ``python3 -m aq.drift`` and
 ``python3 -m aq.trim`` at tt, ss_cold and ff_hot, ``signoff sim
 signoff/arago_quad.toml`` with range (ss_cold, ff_hot) and startup (tt and
@@ -59,5 +60,5 @@ samples), where the phase error of the nominal run is 1.2 deg against 0.37
 deg at code 6 in the CI run of commit 61190ab, and the mismatch spread carries four samples over 2 deg.
 Attempt 1 alone gave 1.11 deg at ff_hot nominal, so the knees add little,
 and the cost comes with the trimmed code that the flat tail moves. The
-change was not kept (commit 52526f4 restores the bias and the knees), and
+change was not kept (the bias and the knees stay as in commit a7c036e), and
 the drift row stays open.
