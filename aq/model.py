@@ -7,15 +7,13 @@
     python3 -m aq.model --signoff         as the model bench of signoff
 
 The DAC's unit current and base come from a run of aq_bias and aq_dac alone.
-The law ln(f / F_REF) = A x + B x^2 + C x^3, x = ln(I_tail / I_REF), is fitted
-to settled closed-loop runs of the whole macro at codes 0, 20, 64 and 127, and
-amplitude, DC level and t90 come from the run at code 64. The SystemVerilog
-model then runs in Icarus and is compared with the transistors at six other
-codes, spread over the range, none of which sets a parameter.
-
-The law still comes from closed-loop runs. A model built from block runs
-alone missed the transistors by 3.4 to 54% (the records of the attempts are
-in doc/attempts), so it is not the one judged here.
+The frequency law ln(f / F_REF) = A x + B x^2 + C x^3, x = ln(I_tail / I_REF),
+goes through the harmonic balance of the core's leaves (aq/balance.py) at
+codes 0, 20, 64 and 127, and the output levels come from the balance at code
+64. The start-up time t90 is still read from a closed-loop run of the whole
+macro at code 64. The SystemVerilog model then runs in Icarus and is compared
+with closed-loop runs of the whole macro at six other codes, spread over the
+range, none of which sets a parameter.
 """
 
 import concurrent.futures
@@ -24,12 +22,14 @@ import re
 import subprocess
 import sys
 
-from aq import rawfile, signal, trim
+from aq import balance, rawfile, signal, trim
 
 ROOT = trim.ROOT
 FIT_CODES = (0, 20, 64, 127)
 COMPARED_CODES = (5, 30, 45, 80, 100, 122)
+START_CODE = 64
 CODES = tuple(sorted(FIT_CODES + COMPARED_CODES))
+CLOSED_LOOP_CODES = tuple(sorted(COMPARED_CODES + (START_CODE,)))
 WINDOW_S = (12e-6, 22e-6)
 STOP_S = 22e-6
 DAC_STOP_S = 20e-6
@@ -93,15 +93,30 @@ def dac_run(workdir, header, netlists):
     return lsb * 1e6, tail0 / lsb
 
 
+# ---- block runs: harmonic balance of the leaves ------------------------------
+
+def balance_runs(workdir, header, netlists, lsb_ua, base_lsb):
+    bench = balance.Bench(workdir, header, netlists)
+    log = open(workdir / "model_balance.log", "w")
+    try:
+        return balance.chain(bench, FIT_CODES, lsb_ua, base_lsb,
+                             log=lambda line: print(line, file=log, flush=True))
+    finally:
+        print(f"balance: {bench.runs} runs", file=log)
+        log.close()
+        bench.close()
+
+
 # ---- closed-loop runs ------------------------------------------------------
 
 def closed_loop(deck, workdir):
-    """The codes in three ngspice sessions at once, each in its own folder.
+    """The closed-loop codes in three ngspice sessions at once, each in its
+    own folder.
 
     The model bench is the last to finish in a sign-off run, and alone in the
     planted-fault pass, so its runs are spread over three processes of one
     thread each."""
-    groups = [CODES[k::SESSIONS] for k in range(SESSIONS)]
+    groups = [CLOSED_LOOP_CODES[k::SESSIONS] for k in range(SESSIONS)]
     with concurrent.futures.ThreadPoolExecutor(SESSIONS) as pool:
         parts = pool.map(lambda job: session_runs(deck, workdir / f"session{job[0]}", job[1]),
                          enumerate(groups))
@@ -137,20 +152,20 @@ def code_figures(session, code):
     return figures
 
 
-def parameters(lsb_ua, base_lsb, runs):
+def parameters(lsb_ua, base_lsb, points, t90_s):
     """ln(f / F_REF) = A x + B x^2 + C x^3 with x = ln(I_tail / I_REF), I_REF the
-    tail at code 0, through the runs at the fit codes."""
+    tail at code 0, through the balance at the fit codes."""
     tail_ref = lsb_ua * base_lsb
     codes = [code for code in FIT_CODES if code != 0]
     xs = [math.log((base_lsb + code) / base_lsb) for code in codes]
-    ys = [math.log(runs[code]["f"] / runs[0]["f"]) for code in codes]
+    ys = [math.log(points[code]["f"] / points[0]["f"]) for code in codes]
     law_a, law_b, law_c = solve3([[x, x * x, x * x * x] for x in xs], ys)
-    middle = runs[64]
+    middle = points[START_CODE]
     return {
         "I_LSB_UA": lsb_ua,
         "BASE_LSB": base_lsb,
         "I_REF_UA": tail_ref,
-        "F_REF_HZ": runs[0]["f"],
+        "F_REF_HZ": points[0]["f"],
         "LAW_A": law_a,
         "LAW_B": law_b,
         "LAW_C": law_c,
@@ -158,7 +173,7 @@ def parameters(lsb_ua, base_lsb, runs):
         "AMP_Q_V": middle["amp_q"],
         "DC_I_V": middle["dc_i"],
         "DC_Q_V": middle["dc_q"],
-        "T90_NS": middle["t90"] * 1e9,
+        "T90_NS": t90_s * 1e9,
     }
 
 
@@ -213,22 +228,29 @@ def main(argv=None):
     try:
         trim.check_extracted(netlists)
         lsb_ua, base_lsb = dac_run(workdir, header, netlists)
-        runs = closed_loop(trim.write_deck(workdir, header, netlists), workdir)
-        params = parameters(lsb_ua, base_lsb, runs)
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            blocks = pool.submit(balance_runs, workdir, header, netlists, lsb_ua, base_lsb)
+            runs = closed_loop(trim.write_deck(workdir, header, netlists), workdir)
+            points = blocks.result()
+        params = parameters(lsb_ua, base_lsb, points, runs[START_CODE]["t90"])
         model = run_model(workdir, params)
-    except (ModelError, trim.TrimError, rawfile.RawFileError, signal.MeasurementError,
-            subprocess.SubprocessError) as error:
+    except (ModelError, balance.BalanceError, trim.TrimError, rawfile.RawFileError,
+            signal.MeasurementError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    errors = {code: abs(model[code] - runs[code]["f"]) / runs[code]["f"] * 100 for code in CODES}
-    lines = ["code,f_transistors_hz,f_model_hz,error_pct,role"]
+    errors = {code: abs(model[code] - runs[code]["f"]) / runs[code]["f"] * 100 for code in COMPARED_CODES}
+    lines = ["code,f_transistors_hz,f_model_hz,error_pct,role,f_balance_hz"]
     for code in CODES:
-        role = "fit" if code in FIT_CODES else "compared"
-        lines.append(f"{code},{runs[code]['f']:.6e},{model[code]:.6e},{errors[code]:.4f},{role}")
-        print(f"model: code {code:3d}  model {model[code] / 1e6:.4f} MHz  "
-              f"transistors {runs[code]['f'] / 1e6:.4f} MHz  {errors[code]:.2f}%  {role}",
-              file=sys.stderr)
+        if code in COMPARED_CODES:
+            lines.append(f"{code},{runs[code]['f']:.6e},{model[code]:.6e},{errors[code]:.4f},compared,")
+            print(f"model: code {code:3d}  model {model[code] / 1e6:.4f} MHz  "
+                  f"transistors {runs[code]['f'] / 1e6:.4f} MHz  {errors[code]:.2f}%", file=sys.stderr)
+        else:
+            measured = f"{runs[code]['f']:.6e}" if code in runs else ""
+            lines.append(f"{code},{measured},{model[code]:.6e},,fit,{points[code]['f']:.6e}")
+            print(f"model: code {code:3d}  model {model[code] / 1e6:.4f} MHz  "
+                  f"balance {points[code]['f'] / 1e6:.4f} MHz  fit", file=sys.stderr)
     (workdir / "model_points.csv").write_text("\n".join(lines) + "\n")
     print(f"law_a = {params['LAW_A']:.6g}")
     print(f"law_b = {params['LAW_B']:.6g}")

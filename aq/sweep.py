@@ -63,7 +63,8 @@ def read_points(path):
         raise SweepError(f"{path}: header is not {','.join(POINTS_HEADER)}")
     points = {}
     for number, row in enumerate(rows[1:], start=2):
-        if not row:
+        # fit codes that the transistors did not run
+        if not row or (len(row) > 1 and not row[1].strip()):
             continue
         try:
             code, f_hz = int(row[0]), float(row[1])

@@ -245,18 +245,17 @@ are named in each row.
      - The model is partly circular: three of the five compared codes set
        its law.
      - medium
-     - The comparison is no longer circular: the law, cubic in the log of
-       the tail current, is fitted at codes 0, 20, 64 and 127 and compared
-       at codes 5, 30, 45, 80, 100 and 122, which set nothing (0.17% at tt
-       and 0.63% at ff_hot in the CI run of commit 61190ab). A model from
-       block runs alone was tried four times and missed by up to 54, 32,
-       22.8 and 3.4%, because the large-signal behaviour around n2 is not
-       seen in any block run with a held or sinusoidal port
-       (``doc/attempts``). The law therefore still comes from closed-loop
-       runs, which stands open.
-     - model_match row; ``model_blocks`` in the pending list; the
-       short_dac_bit fault (caught at 12.8 to 14.5% in the CI run of commit
-       61190ab)
+     - The law, cubic in the log of the tail current, goes through the
+       harmonic balance of the blocks at codes 0, 20, 64 and 127
+       (``aq/balance.py``, attempt 5 in ``doc/attempts``) and is compared
+       with closed-loop runs at codes 5, 30, 45, 80, 100 and 122, which set
+       nothing. By hand on commit 62541fc's extraction the model lands
+       within 0.32% at tt and 0.35% at ss_cold. Four earlier attempts missed
+       by 54, 32, 22.8 and 3.4%, because they left out the second to fifth
+       harmonics, the DAC or the buffers. The start-up time t90 still comes
+       from a closed-loop run at code 64.
+     - model_match row; ``model_t90`` in the pending list; the short_dac_bit
+       fault
    * - B1
      - A six-NMOS adder cannot hold W at the 1.0 V VCM at 1.62 V.
      - critical
@@ -335,11 +334,11 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
        extracted core in the whole macro (11.80 MHz); at code 0 the two
        agree (5.237 and 5.239 MHz).
      - medium
-     - None: any model from the leaves' ports starts with that error at the
-       high codes, which is part of why a model from block runs stays open
-       (finding A6).
-     - ``doc/attempts/model_blocks_4.rst``; ``model_blocks`` in the pending
-       list
+     - The balance of attempt 5 feeds the tails from aq_bias and aq_dac and
+       loads both buffers, and the leaves then run within 0.3% of the flat
+       core (tt, codes 0 and 127).
+     - ``doc/attempts/model_blocks_4.rst`` and ``model_blocks_5.rst``; the
+       model bench
    * - E2
      - The extracted RC array holds 150 fF of wiring between N1 and N2, a
        coupling between the two integrator nodes that shifts the I/Q phase.
