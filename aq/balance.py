@@ -22,13 +22,20 @@ import numpy
 from aq import rawfile, trim
 
 HARMONICS = (2, 3, 4, 5)
-SETTLE_S = 1.5e-6
 PERIODS = 2
-STEP_S = 2e-9
+
+# ss_cold has a slow state: 1.0 us of settling reads f up to 0.37% low at
+# code 127. A 4 ns step reads within 0.2% of 2 ns in half the CPU time, but
+# at 15 MHz its noise (about 0.3 uA) stalls Newton, so the step is held to
+# 32 points a period.
+SETTLE_S = 1.5e-6
+STEP_S = 4e-9
+POINTS_PER_PERIOD = 32
 TOLERANCE_UA = 0.05
-ITERATIONS = 40
+ITERATIONS = 60
 INNER_TOLERANCE_UA = 1.0
-INNER_STEPS = 4
+INNER_STEPS = 10
+HALVINGS = 2
 STALL_LIMIT = 6
 WORKERS = 4
 
@@ -66,15 +73,7 @@ Cw_vbn vbn 0 40f
 Xddta vdd 0 en n1 vcm n2 vcm vbn t7 t6 t5 t4 t3 t2 t1 t0 q n2 n1 aq_ddta
 Xrc   0 n1 n2 q aq_rc
 
-* buffers and mixer loads
-Xbufi  vdd 0 n1 vbn iout aq_buf
-Xbufq  vdd 0 q vbn qout aq_buf
-Cw_io  iout 0 10f
-Cw_qo  qout 0 10f
-Vlo    vlo 0 1.2
-Vmx    vmx 0 1.0
-Xloadi iout vlo vmx 0 aq_mixer_load
-Xloadq qout vlo vmx 0 aq_mixer_load
+{output_loads}
 
 * held nodes
 {unknowns}
@@ -87,7 +86,9 @@ B2  p2 0 V = {wave2}
 
 
 class BalanceError(RuntimeError):
-    pass
+    def __init__(self, message, best=None):
+        super().__init__(message)
+        self.best = best
 
 
 # ---- unknowns ---------------------------------------------------------------
@@ -158,7 +159,8 @@ class Bench:
                                     netlists="\n".join(f".include {path}" for path in netlists),
                                     mixer=trim.ROOT / "benches" / "mixer_load.spice",
                                     static_code=trim.ROOT / "benches" / "static_code.spice",
-                                    unknowns=unknowns, wave1=wave(1), wave2=wave(2)))
+                                    unknowns=unknowns, wave1=wave(1), wave2=wave(2),
+                                    output_loads=trim.OUTPUT_LOADS.format(q="q")))
         self.sessions = []
         for number in range(workers):
             folder = workdir / f"balance{number}"
@@ -177,7 +179,8 @@ class Bench:
         for name, value in zip(NAMES, x):
             session.command(f"alter v{source_node(name)} dc = {value:.9g}")
         f = x[F] * 1e6
-        session.command(f"tran 0.2n {SETTLE_S + PERIODS / f:.6g} 0 {STEP_S}")
+        step = min(STEP_S, 1 / (POINTS_PER_PERIOD * f))
+        session.command(f"tran 0.2n {SETTLE_S + PERIODS / f:.6g} 0 {step:.4g}")
         session.command("write balance.raw i(vs1) i(vs2) v(iout) v(qout)")
         self.runs += 1
         plot = rawfile.read(session.workdir / "balance.raw")[-1]
@@ -238,7 +241,8 @@ def solve(bench, x, jacobian=None, log=None):
     if jacobian is None:
         jacobian = bench.jacobian(x, residual, range(len(NAMES)))
     fresh = True
-    best, stalled, inner_steps = abs(residual).max(), 0, 0
+    best, stalled, inner_steps, held = abs(residual).max(), 0, 0, True
+    closest = (abs(residual).max(), x)
     for _ in range(ITERATIONS):
         if abs(residual).max() < TOLERANCE_UA:
             return x, jacobian, outputs
@@ -250,25 +254,46 @@ def solve(bench, x, jacobian=None, log=None):
 
         # A few steps with f and the n1 swing held, as long as the rest is far off
         dx = numpy.zeros(len(NAMES))
-        if inner_steps < INNER_STEPS and abs(residual[INNER_ROWS]).max() > INNER_TOLERANCE_UA:
+        if held and inner_steps < INNER_STEPS and abs(residual[INNER_ROWS]).max() > INNER_TOLERANCE_UA:
             inner_steps += 1
             dx[INNER] = -numpy.linalg.solve(jacobian[numpy.ix_(INNER_ROWS, INNER)], residual[INNER_ROWS])
         else:
+            # f and the n1 swing columns again once the rest has settled
+            if held and inner_steps and not fresh:
+                jacobian = bench.jacobian(x, residual, OUTER, jacobian)
+                fresh = True
+            held = False
             dx = -numpy.linalg.solve(jacobian, residual)
         dx *= min(1.0, float(numpy.min(STEP_LIMITS / numpy.maximum(abs(dx), 1e-12))))
 
         trial = x + dx
         trial_residual, trial_outputs = bench.evaluate(trial)
-        jacobian = jacobian + numpy.outer(trial_residual - residual - jacobian @ dx, dx) / (dx @ dx)
-        if abs(trial_residual).max() > 1.5 * abs(residual).max() and not fresh:
-            jacobian = bench.jacobian(x, residual, OUTER, jacobian)
-            fresh = True
-            continue
+        jacobian = broyden(jacobian, dx, trial_residual - residual)
+        if abs(trial_residual).max() > 1.5 * abs(residual).max():
+            if not fresh:
+                jacobian = bench.jacobian(x, residual, OUTER, jacobian)
+                fresh = True
+                continue
+
+            # Overshoot even on fresh columns: shorter steps
+            for _ in range(HALVINGS):
+                dx = dx / 2
+                trial = x + dx
+                trial_residual, trial_outputs = bench.evaluate(trial)
+                jacobian = broyden(jacobian, dx, trial_residual - residual)
+                if abs(trial_residual).max() <= 1.5 * abs(residual).max():
+                    break
         fresh = False
         x, residual, outputs = trial, trial_residual, trial_outputs
+        closest = min(closest, (abs(residual).max(), x), key=lambda pair: pair[0])
         if log:
             log(f"balance: |r| {abs(residual).max():.3f} uA  f {x[F]:.4f} MHz  n1 {x[A1]:.4f} V")
-    raise BalanceError(f"no balance after {ITERATIONS} steps (|r| {abs(residual).max():.3f} uA)")
+    raise BalanceError(f"no balance after {ITERATIONS} steps (|r| {abs(residual).max():.3f} uA)",
+                       best=closest[1])
+
+
+def broyden(jacobian, dx, change):
+    return jacobian + numpy.outer(change - jacobian @ dx, dx) / (dx @ dx)
 
 
 def chain(bench, codes, lsb_ua, base_lsb, log=None):
@@ -295,7 +320,13 @@ def chain(bench, codes, lsb_ua, base_lsb, log=None):
             for k, name in enumerate(NAMES):
                 if name in ("f", "a1") or name.startswith(("c1_", "s1_")):
                     x[k] *= ratio
-        x, jacobian, outputs = solve(bench, x, jacobian, log)
+        try:
+            x, jacobian, outputs = solve(bench, x, jacobian, log)
+        except BalanceError as error:
+            # once more from the closest point, on a whole new Jacobian
+            if log:
+                log(f"balance: code {code:3d}  {error}; again from the closest point")
+            x, jacobian, outputs = solve(bench, error.best, None, log)
         results[code] = {"f": x[F] * 1e6, "n1": x[A1],
                          "dc_i": outputs["v(iout)"][0], "amp_i": outputs["v(iout)"][1],
                          "dc_q": outputs["v(qout)"][0], "amp_q": outputs["v(qout)"][1]}

@@ -186,15 +186,7 @@ Xddta  vdd 0 en y1 vcm n2 vcm vbn t7 t6 t5 t4 t3 t2 t1 t0 w n2 n1 aq_ddta
 Xrc    0 n1 n2 w aq_rc
 Vloop  y1 n1 dc 0 ac 1
 
-* buffers and mixer loads
-Xbufi  vdd 0 n1 vbn iout aq_buf
-Xbufq  vdd 0 w vbn qout aq_buf
-Cw_io  iout 0 10f
-Cw_qo  qout 0 10f
-Vlo    vlo 0 1.2
-Vmx    vmx 0 1.0
-Xloadi iout vlo vmx 0 aq_mixer_load
-Xloadq qout vlo vmx 0 aq_mixer_load
+{output_loads}
 
 .control
 set num_threads=1
@@ -254,7 +246,7 @@ def loop_runs(workdir, header, netlists, code, f0):
         mixer_load=trim.ROOT / "benches" / "mixer_load.spice",
         static_code=trim.ROOT / "benches" / "static_code.spice", code=code,
         points=1501, f_start=0.5 * f0, f_stop=2.0 * f0, noise_runs=noise_runs(f0),
-        tail_step=TAIL_STEP))
+        tail_step=TAIL_STEP, output_loads=trim.OUTPUT_LOADS.format(q="w")))
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, text=True,
                                 capture_output=True, timeout=LOOP_TIMEOUT_S)

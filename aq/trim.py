@@ -43,6 +43,18 @@ EXTRACTED_LEAVES = (ROOT / "build" / "merged" / "aq_ddta.spice",
                     ROOT / "build" / "magic" / "aq_rc.spice")
 
 
+# Both buffers with their mixer loads, I from n1, for decks of the core's leaves
+OUTPUT_LOADS = """* buffers and mixer loads
+Xbufi  vdd 0 n1 vbn iout aq_buf
+Xbufq  vdd 0 {q} vbn qout aq_buf
+Cw_io  iout 0 10f
+Cw_qo  qout 0 10f
+Vlo    vlo 0 1.2
+Vmx    vmx 0 1.0
+Xloadi iout vlo vmx 0 aq_mixer_load
+Xloadq qout vlo vmx 0 aq_mixer_load"""
+
+
 class TrimError(RuntimeError):
     pass
 

@@ -71,3 +71,22 @@ def test_solver_stops_when_it_cannot_balance():
     with pytest.raises(balance.BalanceError):
         balance.solve(bench, balance.start_point(1.0))
     bench.close()
+
+
+def test_chain_starts_again_from_the_closest_point(monkeypatch):
+    bench = FakeBench(balance.start_point(1.0) * 1.02)
+    bench.set_code = lambda code: None
+    calls = []
+    real_solve = balance.solve
+
+    def first_fails(bench, x, jacobian=None, log=None):
+        calls.append(jacobian is None)
+        if len(calls) == 1:
+            raise balance.BalanceError("no balance", best=x)
+        return real_solve(bench, x, jacobian, log)
+
+    monkeypatch.setattr(balance, "solve", first_fails)
+    results = balance.chain(bench, (0,), 1.0, 28.0)
+    bench.close()
+    assert calls == [True, True]
+    assert results[0]["f"] == pytest.approx(bench.root[balance.F] * 1e6, rel=1e-3)
