@@ -249,8 +249,8 @@ are named in each row.
        harmonic balance of the blocks at codes 0, 20, 64 and 127
        (``aq/balance.py``, attempt 5 in ``doc/attempts``) and is compared
        with closed-loop runs at codes 5, 30, 45, 80, 100 and 122, which set
-       nothing. By hand on commit 62541fc's extraction the model lands
-       within 0.32% at tt and 0.35% at ss_cold. Four earlier attempts missed
+       nothing. By hand on the source of commit 63e33c3 the model lands
+       within 0.28, 0.29 and 0.47% at tt, ss_cold and ff_hot. Four earlier attempts missed
        by 54, 32, 22.8 and 3.4%, because they left out the second to fifth
        harmonics, the DAC or the buffers. The start-up time t90 still comes
        from a closed-loop run at code 64.
@@ -381,5 +381,10 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
        67 s under the full load, about 15900 s of runs in all, so the margin
        to 40 minutes is a few minutes only. signoff starts the runs in
        the order of the rows, and listing the benches otherwise changed
-       nothing.
+       nothing. The CI run of commit 63e33c3, with the model's harmonic
+       balance (90 to 135 runs a corner), took 5924 s on another
+       machine, where one start-up sample took 150 to 195 s under the full
+       load instead of 67 s and arago_quad's spec check 5139 s; how much of
+       that is the balance was not separated. The 40 minutes asked for are
+       not met there.
      - the wall time printed at the end of every CI log

@@ -60,4 +60,7 @@ within 0.3% of the flat core, so attempt 4's 1.7% gap came from the ideal
 tails and the missing loads.
 
 This attempt met the limit, and the model bench was rebuilt on it
-(``aq/balance.py``).
+(``aq/balance.py``). With the bench's own solver, a 4 ns largest step held
+to 32 points a period, the model bench (``python3 -m aq.model``) on the
+source of commit 63e33c3 gave 0.28, 0.29 and 0.47% at tt, ss_cold and
+ff_hot, in 90 to 135 balance runs a corner.
