@@ -189,23 +189,25 @@ class Bench:
         grid = numpy.linspace(t[-1] - PERIODS / f, t[-1], 128 * PERIODS, endpoint=False)
         phase = 2 * math.pi * f * grid
 
-        def harmonic(vector, k):
+        def harmonics(vector, ks):
             samples = numpy.interp(grid, t, vector)
-            return samples.mean() if k == 0 else 2 * (samples * numpy.exp(-1j * k * phase)).mean()
+            return [samples.mean() if k == 0 else 2 * (samples * numpy.exp(-1j * k * phase)).mean()
+                    for k in ks]
 
         # Fundamentals per volt of n1, so that the quiet point is no root
         scale = 0.2 / max(abs(x[A1]), 0.01)
         residual = []
         for vector in (plot["i(vs1)"], plot["i(vs2)"]):
-            residual.append(harmonic(vector, 0).real)
-            fundamental = harmonic(vector, 1) * scale
-            residual += [fundamental.real, fundamental.imag]
-            for k in HARMONICS:
-                residual += [harmonic(vector, k).real, harmonic(vector, k).imag]
+            dc, fundamental, *higher = harmonics(vector, (0, 1) + HARMONICS)
+            residual += [dc.real, (fundamental * scale).real, (fundamental * scale).imag]
+            for value in higher:
+                residual += [value.real, value.imag]
         residual = numpy.array(residual) * 1e6
 
-        outputs = {name: (harmonic(plot[name], 0).real, abs(harmonic(plot[name], 1)))
-                   for name in ("v(iout)", "v(qout)")}
+        outputs = {}
+        for name in ("v(iout)", "v(qout)"):
+            dc, fundamental = harmonics(plot[name], (0, 1))
+            outputs[name] = (dc.real, abs(fundamental))
         return residual, outputs
 
     def jacobian(self, x, residual, columns, jacobian=None):
@@ -327,7 +329,7 @@ def chain(bench, codes, lsb_ua, base_lsb, log=None):
             if log:
                 log(f"balance: code {code:3d}  {error}; again from the closest point")
             x, jacobian, outputs = solve(bench, error.best, None, log)
-        results[code] = {"f": x[F] * 1e6, "n1": x[A1],
+        results[code] = {"f": x[F] * 1e6,
                          "dc_i": outputs["v(iout)"][0], "amp_i": outputs["v(iout)"][1],
                          "dc_q": outputs["v(qout)"][0], "amp_q": outputs["v(qout)"][1]}
         if log:
