@@ -62,10 +62,13 @@ test: pytest signoff
 pytest: build/plots.stamp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration runs whole, even after one fails.
+# Every configuration runs whole, even after one fails, and its wall time
+# goes into the log.
 signoff: netlist pex
 	@status=0; for config in aq_ddta aq_core arago_quad; do \
+	    start=$$(date +%s); \
 	    signoff run signoff/$$config.toml || status=1; \
+	    echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 # ---- crossings, outside CI (make -j8 crossings) ---------------------------

@@ -326,6 +326,18 @@ proc save_device {cell} {
     if {$current ne ""} { load $current }
 }
 
+# A resistor is drawn as an odd number of equal segments of 20 um or less on
+# the 10 nm grid, so its length must split that way within a few extra cuts.
+proc res_segments {name l} {
+    set segments [expr {max(1, int(ceil($l / 20.0 - 1e-9)))}]
+    if {$segments % 2 == 0} { incr segments }
+    for {set tries 0} {$tries < 8} {incr tries} {
+        if {abs(round($l / $segments * 100) - $l / $segments * 100) < 1e-6} { return $segments }
+        incr segments 2
+    }
+    error "core.tcl: $name, $l um, does not split into equal odd segments of whole 10 nm"
+}
+
 proc res_cell {w l} {
     global geom
     set size [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} [format %.2f $w]]
@@ -404,9 +416,7 @@ proc place_row {kind x0 base entries} {
                 if {$body ne "VSS"} { error "$name: body on $body" }
                 set w [dict get $params w]
                 set l [expr {double([dict get $params l])}]
-                set segments [expr {max(1, int(ceil($l / 20.0 - 1e-9)))}]
-                if {$segments % 2 == 0} { incr segments }
-                while {abs(round($l / $segments * 100) - $l / $segments * 100) > 1e-6} { incr segments 2 }
+                set segments [res_segments $name $l]
                 set cell [res_cell $w [format %.3f [expr {$l / $segments}]]]
                 lassign $geom($cell) high low outline
                 lassign $outline bx1 by1 bx2 by2
@@ -791,9 +801,7 @@ proc device_width {name} {
     lassign $part($name) model nets params
     if {[string match *res* $model]} {
         set l [expr {double([dict get $params l])}]
-        set segments [expr {max(1, int(ceil($l / 20.0 - 1e-9)))}]
-        if {$segments % 2 == 0} { incr segments }
-        while {abs(round($l / $segments * 100) - $l / $segments * 100) > 1e-6} { incr segments 2 }
+        set segments [res_segments $name $l]
         set cell [res_cell [dict get $params w] [format %.3f [expr {$l / $segments}]]]
         lassign [lindex $geom($cell) 2] x1 - x2
         return [expr {$segments * ($x2 - $x1 + $gap)}]
