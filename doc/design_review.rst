@@ -388,3 +388,237 @@ extraction of commit b3f8d46 and from the CI run of commit 22b7f57.
        that is the balance was not separated. The 40 minutes asked for are
        not met there.
      - the wall time printed at the end of every CI log
+
+4. Review of the drawn core
+===========================
+
+The second circuit, with its core drawn and extracted, was reviewed from its
+CI run, its cells and the I and Q waveforms, and the plan was revised into a
+third revision in which the OTA stays linear and an amplitude loop (aq_agc)
+steers the adder's gain from n2. The findings and their state are listed
+below. The third revision was begun in this issue at schematic level
+(``doc/attempts/linear_core_1.rst``) and is not in the product yet, so every
+finding below is still open on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The amplitude is held by the OTA running out of tail current and by
+       the n2 clamp. At tt, code 42, I carries 10.3% second, 4.0% third and
+       2.1% fourth harmonic and Q 14.8%, 9.4% and 5.2%; THD at I is 8.2 to
+       11.3% after trim.
+     - critical
+     - Third revision: degenerated OTA slices that stay linear, and aq_agc
+       steering the adder's a3 from n2. Open: attempt 1 held the amplitude at
+       tt, code 40 on the schematic (THD at I 1.33% in its best state), and
+       runs away, latches or settles too slowly at the other corners and
+       codes.
+     - thd and reach_thd rows; ``doc/attempts/linear_core_1.rst``
+   * - F2
+     - f follows the tail current and the amplitude, not gm: drift 14.2%,
+       the law's exponent spreads 0.43 to 0.50 over the corners, and the
+       model needs a five-harmonic balance.
+     - high
+     - The linear loop of the third revision, with f = sqrt(gm a1 G / C1 C2)
+       / 2 pi. Open with F1. In attempt 1 the OTA's Gm follows the tail
+       current with an exponent of 0.977 at tt (0.973 to 0.986 over the
+       corners), so f would go as about I^0.49.
+     - osc bench (law_exponent at each corner); drift stretch row
+   * - F3
+     - The supply current is 0.977 mA at tt (limit 0.9); the adder draws
+       0.428 mA, the OTA 0.229 mA and its clamp 0.067 mA.
+     - high
+     - The clamp goes, and the adder with its steering pair is budgeted at
+       0.22 to 0.30 mA. Open: attempt 1 draws 0.886 to 0.900 mA at tt, code
+       40 on the schematic, with the adder at 0.29 to 0.30 mA and the OTA at
+       0.29 mA.
+     - idd row; the current by block in section 5
+   * - F4
+     - The DDTA's noise is 30.96, 27.20 and 33.57 nV/rtHz (limit 30), and a
+       linear loop needs the OTA's gm to equal w^2 C1 C2 R.
+     - high
+     - C1 about 6 pF (gm about 0.3 mS) with a noise budget by device group.
+       Open: attempt 1 reads 33.8 and 34.9 nV/rtHz at tt and ff_hot on its
+       schematic, its OTA mirrors 21.1 and the adder's pairs 17.3 of that at
+       tt.
+     - noise and noise_reach rows; the breakdown in section 5
+   * - F5
+     - CI took 5924 s on a slower machine and 2521 s here, over the 40
+       minutes asked for; the model bench ran up to six ngspice sessions in
+       one signoff worker.
+     - high
+     - Each configuration's wall time is printed in the CI log. The model
+       from the equations of the linear loop, with one ngspice process at a
+       time, waits for the third revision.
+     - the CI log; pending row ci_time
+   * - F6
+     - The model is a fitted law in the log of the tail current through a
+       harmonic balance, not the oscillator's equations.
+     - medium
+     - The equation model waits for the linear loop; it is written for
+       attempt 1 and runs its block decks there.
+     - model_match row
+   * - F7
+     - The drawn DDTA holds 4.66 pF of wiring in 0.076 mm2, W 718 fF and the
+       mirror nodes 270 to 350 fF, because every net runs in a channel to a
+       trunk.
+     - medium
+     - A compact redraw. Open: attempt 1's drawing matches in LVS and has
+       no DRC error, but holds 5.83 pF (W 572 fF, the mirror gates 322 and
+       435 fF) in 0.112 mm2.
+     - aq_ddta.wiring_fF and area_um2; ``doc/attempts/linear_core_1.rst``
+   * - G1
+     - At enable the slow loop would let the first peaks reach 1.6 to 4
+       times the reference and wind the integrator below k = 0.
+     - high
+     - Preset near half the settled k, a floor at k >= 0 and a fast attack.
+       Open: the settled k spreads from about 0.01 at code 0 to 0.2 at code
+       127, and attempt 1's first peak runs 37 to 564% over its final value
+       in the cases run.
+     - the project's own AGC rows (overshoot, settling, margin), with the
+       third revision
+   * - G2
+     - A sum-of-squares detector lets the smaller output fall to 0.87 of
+       the reference, 141 to 156 mV at the buffer.
+     - high
+     - aq_agc regulates the smaller of the two peaks. Attempt 1 holds 193
+       and 195 mV at the core and 178 and 179 mV at the buffers at tt, code
+       40.
+     - amplitude, function and reach_function rows
+   * - G3
+     - n2 swings up to about 400 mV at code 127, and its trough (about 0.6 V)
+       reaches the adder's input floor at ss_cold.
+     - high
+     - n2 budgeted from the formula; the adder sinks' margin kept as a row
+       on the reach bench. Open: the first adder of attempt 1 had -5 mV of
+       margin at ss_cold.
+     - reach rows at code 127, with the third revision
+   * - G4
+     - The adder's noise budget of 13 nV/rtHz does not fit 0.22 mA.
+     - medium
+     - Noise and current trade about as noise squared times current; the
+       adder of attempt 1 reads 21 to 24 nV/rtHz at 0.26 to 0.31 mA.
+     - noise row
+   * - G5
+     - The mirrors' overdrive grows 1.7 times at code 127 with fast devices at
+       85 C and puts the input devices in triode at the W peak at 1.62 V.
+     - medium
+     - Plain diode loads on the input pair, only the ON copy cascoded.
+       Attempt 1's OTA keeps the input devices at +0.19 V, but the N-side
+       mirror cascodes go to -0.09 to -0.17 V there.
+     - reach rows; ``make crossings``
+
+5. Noise and supply current of the second circuit
+=================================================
+
+The figures below belong to the second circuit (commit 431fc27) and were taken
+before any cell of the third revision changed, so that each budget line of the
+new DDTA has a measured starting point. Both runs were made by hand with a
+header from ``sim/corners.tcl``, the merged extraction of the drawn cells
+(``make netlist layout pex``) and the schematic netlists of the other cells.
+
+5.1 Noise of the DDTA
+---------------------
+
+The noise bench (``benches/noise.sp``) was run on the extracted aq_ddta at
+code 42, open loop and fed by ``benches/core_feed.spice``, with its noise line
+changed to ``noise v(ON,VCMC) VIN lin 1 1meg 1meg 1``. That form keeps every
+device's share at 1 MHz, split into thermal and flicker parts. Each share was
+referred to Y1 through the bench's gain (3.746 at tt, 3.990 at ff_hot), and the
+shares of each group were added in power.
+
+The extracted devices carry Magic's names, so they were sorted into groups by
+the nets they touch. The schematic netlist, run the same way and grouped by
+device name, gives every group to within 0.3 nV/rtHz of the extracted one
+(totals 31.19 at tt and 33.73 at ff_hot), which confirms the mapping.
+
+The table lists the input-referred noise at 1 MHz in nV/rtHz.
+
+================================  ======  =======  =======  ======  =======  =======
+Group                             tt      thermal  flicker  ff_hot  thermal  flicker
+================================  ======  =======  =======  ======  =======  =======
+OTA input slices                  12.66   12.62    0.98     14.54   14.51    0.95
+OTA NMOS mirrors and sinks        16.32   16.16    2.28     17.75   17.56    2.59
+OTA PMOS loads and copies         13.71   12.38    5.89     14.99   13.96    5.46
+OTA clamp                         0.08    0.06     0.06     0.09    0.06     0.07
+Adder pairs, degeneration, tails  16.03   15.31    4.77     16.96   16.48    4.00
+Adder output stage and loads      9.25    8.62     3.36     9.36    8.90     2.89
+VCM path                          0.07    0.07     0.00     0.07    0.07     0.00
+Other                             1.10    0.53     0.97     1.16    0.60     0.99
+Total                             30.96   29.71    8.70     33.58   32.63    7.92
+================================  ======  =======  =======  ======  =======  =======
+
+The total at tt agrees with the review's 30.94 nV/rtHz to 0.02, with the same
+thermal and flicker totals. The thermal column includes the poly resistors and
+the transistors' series resistances, and the channel noise of the transistors
+alone is 28.37 nV/rtHz at tt and 31.32 at ff_hot. The VCM path is the 400 Ohm feed of the bench only, because Y3 sits on
+the bench's noiseless copy of VCM. Other holds the enable and preset devices,
+the VBN pass gate, the dummies and the bench's VBN device and DAC resistors.
+
+The largest single devices at tt are listed below, with their schematic names.
+
+=========  =================  ========================================  ==========
+Extracted  Schematic          Role                                      nV/rtHz
+=========  =================  ========================================  ==========
+X65        Xota.XMM2          ON sink, W 16 L 1 x 2                     11.72
+X126       Xota.XMM1          diode of the ON sink                      11.34
+X88        Xota.XML1          P load                                    7.58
+X3         Xota.XMS3          P copy feeding the ON sink                7.01
+X169       Xadder.XM10        adder load                                6.61
+X33        Xadder.XM9         adder load diode                          6.41
+X0         Xota.XMS2          ON source                                 6.33
+X276       Xadder.XR3         degeneration of pair B                    6.22
+X298       Xadder.XR2         degeneration of pair A                    6.22
+X34        Xota.XML2          N load                                    6.21
+X8, X18    Xota.XMN6, XMP6    32-unit input slices                      5.92 5.90
+X38, X66   Xota.XMN0, XMP0    28-unit base slices                       5.54 5.53
+=========  =================  ========================================  ==========
+
+The OTA's NMOS devices with its input slices make 20.7 nV/rtHz at tt and the
+adder as a whole 18.5, so the ON sink path and the adder must both shrink for
+the third revision to reach its budget.
+
+5.2 Supply current by block
+---------------------------
+
+The macro was run at tt at code 41, where the trim lands, with the netlist of
+``cells/aq_top.spice`` flattened into a scratch deck, the extracted aq_core and
+the loads and drives of ``benches/osc.sp``. Every block was fed from the one
+supply through its own zero-volt meter. EN rose at 1 us and each current is
+the average from 10 to 18 us. The extracted core ran at 8.01 MHz there.
+
+The extracted aq_core is flat, so its split into adder, OTA, clamp and preset
+comes from a second run with the schematic aq_core, in which the same blocks
+were given their own supply pins. The schematic core lacks the extracted
+wiring and ran at 10.16 MHz.
+
+The table gives the average supply current in uA.
+
+================================  =========  =========
+Block                             extracted  schematic
+================================  =========  =========
+aq_bias, reference and mirrors    35.2       35.2
+aq_bias, VCM divider              8.8        8.8
+aq_bias, VCM follower             108.9      108.9
+aq_dac                            0.0        0.0
+aq_core in all                    702.1      724.2
+Adder                                        428.2
+OTA without its clamp                        228.8
+OTA clamp                                    67.1
+Start preset and enable                      0.0
+Buffer on I                       60.9       61.0
+Buffer on Q                       60.7       60.7
+Total                             976.5      998.7
+================================  =========  =========
+
+The total of the extracted run repeats the 0.977 mA of the review. The DAC
+draws nothing from the supply itself, because its sinks are fed by IREF from
+aq_bias and by the OTA's tails, so the 69 units of tail current at code 41 are
+counted in the OTA's line.
