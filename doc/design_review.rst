@@ -514,6 +514,21 @@ finding below is still open on the drawn core.
        Attempt 1's OTA keeps the input devices at +0.19 V, but the N-side
        mirror cascodes go to -0.09 to -0.17 V there.
      - reach rows; ``make crossings``
+   * - H1
+     - Found while attempt 1 was run: with a3 = 1 - k as the actuator, the k
+       that nulls the growth follows the OTA's Gm, from about 0.01 at code 0
+       to 0.2 at code 127 (about half of it from the adder's lag at 8 MHz),
+       so no preset suits every code and the amplitude runs away at code
+       127 before the loop acts (246 to 571 mV in attempt 1).
+     - high
+     - Proposed for the plan's next review, not adopted: leave a3 at 1 and
+       steer the OTA's OP current instead, OP = (1 - k') gm W with ON
+       untouched. Then f0^2 = a1 gm G / C1 C2 still, and the growth is
+       nulled at k' = 1 - a1 / (1 + e) plus G / (wp C2) for an adder pole
+       wp, the same at every code (worked by hand: 0.166 with no adder lag
+       and 0.249 with a 72 MHz pole, at Gm 0.123, 0.30 and 0.68 mS alike),
+       so the loop can start near its settled k' at every code.
+     - ``doc/attempts/linear_core_1.rst``; the next attempt
 
 5. Noise and supply current of the second circuit
 =================================================
