@@ -528,7 +528,9 @@ finding below is still open on the drawn core.
        wp, the same at every code (worked by hand: 0.166 with no adder lag
        and 0.249 with a 72 MHz pole, at Gm 0.123, 0.30 and 0.68 mS alike),
        so the loop can start near its settled k' at every code.
-     - ``doc/attempts/linear_core_1.rst``; the next attempt
+     - ``doc/attempts/linear_core_1.rst`` and ``linear_core_2.rst``: in
+       attempt 2 k' at a given AGC current lies within 0.09 over the three
+       corners at codes 40 and 127 (the loop itself does not yet work there)
 
 5. Noise and supply current of the second circuit
 =================================================
