@@ -397,8 +397,8 @@ CI run, its cells and the I and Q waveforms, and the plan was revised into a
 third revision in which the OTA stays linear and an amplitude loop (aq_agc)
 steers the adder's gain from n2. The findings and their state are listed
 below. The third revision was begun in this issue at schematic level
-(``doc/attempts/linear_core_1.rst``) and is not in the product yet, so every
-finding below is still open on the drawn core.
+(``doc/attempts/linear_core_1.rst`` and ``linear_core_2.rst``) and is not in
+the product yet, so every finding below is still open on the drawn core.
 
 .. list-table::
    :header-rows: 1
