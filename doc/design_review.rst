@@ -397,7 +397,7 @@ CI run, its cells and the I and Q waveforms, and the plan was revised into a
 third revision in which the OTA stays linear and an amplitude loop (aq_agc)
 steers the adder's gain from n2. The findings and their state are listed
 below. The third revision was begun in this issue at schematic level
-(``doc/attempts/linear_core_1.rst`` and ``linear_core_2.rst``) and is not in
+(``doc/attempts/linear_core_1.rst`` to ``linear_core_3.rst``) and is not in
 the product yet, so every finding below is still open on the drawn core.
 
 .. list-table::
@@ -528,9 +528,12 @@ the product yet, so every finding below is still open on the drawn core.
        wp, the same at every code (worked by hand: 0.166 with no adder lag
        and 0.249 with a 72 MHz pole, at Gm 0.123, 0.30 and 0.68 mS alike),
        so the loop can start near its settled k' at every code.
-     - ``doc/attempts/linear_core_1.rst`` and ``linear_core_2.rst``: in
+     - ``doc/attempts/linear_core_1.rst`` to ``linear_core_3.rst``: in
        attempt 2 k' at a given AGC current lies within 0.09 over the three
-       corners at codes 40 and 127 (the loop itself does not yet work there)
+       corners at codes 40 and 127, but in attempt 3 the k' that holds the
+       envelope still runs from about 0.05 at tt code 0 to 0.5 or more at
+       code 127, so the OTA departs from the ideal outputs of the analysis
+       (not yet traced)
 
 5. Noise and supply current of the second circuit
 =================================================
