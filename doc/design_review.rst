@@ -532,8 +532,9 @@ the product yet, so every finding below is still open on the drawn core.
        attempt 2 k' at a given AGC current lies within 0.09 over the three
        corners at codes 40 and 127, but in attempt 3 the k' that holds the
        envelope still runs from about 0.05 at tt code 0 to 0.5 or more at
-       code 127, so the OTA departs from the ideal outputs of the analysis
-       (not yet traced)
+       code 127; a port analysis of attempt 3 traces this to the swing (the
+       small-signal k' is 0.20 to 0.26 at tt over the codes, most of it the
+       adder's lag, the rest of the spread the OTA's lead capacitor)
 
 5. Noise and supply current of the second circuit
 =================================================
