@@ -8,7 +8,7 @@
 * of aq_bias, and VCM comes from 1.0 V through the follower's 400 Ohm.
 
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
-.param lsb=1u base=28
+.param lsb=1u base=32
 
 * supply and enable
 Vdd   VDD   0     {vdd}

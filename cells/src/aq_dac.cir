@@ -224,6 +224,14 @@ XMU0_25 IT[0] gate[0] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.
 XMU0_26 IT[0] gate[0] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * unit, 1 uA, saturated from 0.15 V
 XMU0_27 IT[0] gate[0] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* unit, 1 uA, saturated from 0.15 V
+XMU0_28 IT[0] gate[0] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* unit, 1 uA, saturated from 0.15 V
+XMU0_29 IT[0] gate[0] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* unit, 1 uA, saturated from 0.15 V
+XMU0_30 IT[0] gate[0] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* unit, 1 uA, saturated from 0.15 V
+XMU0_31 IT[0] gate[0] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * unit, 1 uA, saturated from 0.15 V
 XMU1_0 IT[1] gate[1] VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -6,10 +6,10 @@
 
 * input slices
 
-* 28 units, the DAC base
-XMP0 drain_p INP IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=28
-* 28 units, the DAC base
-XMN0 drain_n INN IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=28
+* 32 units, the DAC base
+XMP0 drain_p INP IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
+* 32 units, the DAC base
+XMN0 drain_n INN IT[0] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
 * 1 unit
 XMP1 drain_p INP IT[1] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 1 unit
@@ -45,8 +45,7 @@ XMN7 drain_n INN IT[7] VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 a
 * The loads are wide so that the full code 127 tail with fast devices at 85 C
 * leaves about 0.35 V across them at 1.62 V. The N diode is cascoded and
 * self-biased by a resistor, with the pair drain as the cascode gate, so the
-* ON copy matches it. The P diode stays plain, because its copies (OP and the
-* ON sink feed) cannot be cascoded and must see about the same drain voltage.
+* ON copy matches it. The P diode stays plain, because OP cannot be cascoded.
 * load of the P half, moderate inversion at 100 uA
 XML1 drain_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
 * load of the N half, moderate inversion at 100 uA, short for speed
@@ -68,8 +67,17 @@ XMS1 OP drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.
 XMS2 on_mid load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
 * ON cascode, n1 lossless
 XMSC2 ON drain_n on_mid VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=12
+* The ON sink feed is cascoded so that its copy sees about the P diode's own
+* drain voltage. Plain, with its drain on the sink diode near 0.7 V, it gave
+* the ON sink 1.4 to 1.6 times the diode current and I lagged at -40 C.
 * P copy for the ON sink, 1:1
-XMS3 bias_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+XMS3 feed_p drain_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* ON feed cascode, gate one NMOS VGS below the P diode
+XMSC3 bias_p casc_p feed_p VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* level shift, wide for a low VGS
+XMF1 VDD drain_p casc_p VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* level shift sink, I_tail / 16
+XMF2 casc_p tail_copy VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * N copy for the OP sink, 1:1
 XMS4 copy_mn load_gn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=6
 * N copy cascode
@@ -100,11 +108,10 @@ XMC4 OP bias_n sink_op VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 a
 * OP sink, 1:1 with the diode
 XMM4 sink_op gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 
-* Lead into the N mirror gate, where it acts on both outputs. 26 um left
-* I 4.6 deg short of quadrature on the extracted core at tt, code 64; with
-* 33 x 33 um the trimmed I led Q by 90.4 deg at tt and 91.4 at ff_hot, and
-* 32 x 32 um centres the 20 mismatch samples of each corner on 90 deg. A MIM
-* is at most 30 um on a side, so the lead is two halves.
+* Lead into the N mirror gate, where it acts on both outputs and cancels the
+* lag of the mirror poles. The area of a 32 um square centres the trimmed
+* phase of tt, ss_cold and ff_hot on 90 deg, and a MIM is at most 30 um on a
+* side, so the lead is two halves.
 XCF1 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63
 * second half of the lead
 XCF2 load_gn INP sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63
