@@ -39,7 +39,7 @@ build/corners/%.spice: sim/corners.tcl
 # ---- simulation -----------------------------------------------------------
 
 sim: netlist pex
-	tclsh sim/run.tcl $(BENCH) $(CORNER) $(TEMP) $(VDD)
+	tclsh sim/run.tcl $(BENCH) $(CORNER) $(if $(TEMP),-temp $(TEMP)) $(if $(VDD),-vdd $(VDD))
 
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt

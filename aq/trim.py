@@ -281,8 +281,9 @@ def workspace(name, signoff, corner, temp=None, vdd=None):
     workdir = ROOT / "build" / name / tag
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
-    subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), corner,
-                    *[x for x in (temp, vdd) if x]], check=True)
+    options = [*(["-temp", temp] if temp else []), *(["-vdd", vdd] if vdd else [])]
+    subprocess.run(["tclsh", str(ROOT / "sim" / "corners.tcl"), str(header), corner, *options],
+                   check=True)
     netlists = [EXTRACTED_CORE, *EXTRACTED_LEAVES]
     netlists += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
     for path in netlists:

@@ -3,7 +3,7 @@
 # corners.tcl : model headers for hand-run ngspice decks
 # ---------------------------------------------------------------------------
 #
-# tclsh sim/corners.tcl OUTFILE CORNER [TEMP] [VDD]
+# tclsh sim/corners.tcl OUTFILE CORNER [-temp C] [-vdd V]
 #   CORNER is tt, ss_cold or ff_hot, a process (tt ss ff sf fs) at nominal R and C,
 #   or one of the crossings below them
 
@@ -25,7 +25,26 @@ set corners {
     fast_dev_high_rc     ff   high  high   27   1.80
 }
 
-lassign $argv out name temp vdd
+# Temperature and supply are named, so either one may be given alone.
+lassign $argv out name
+set temp ""
+set vdd ""
+set options [lrange $argv 2 end]
+if {[llength $options] % 2} {
+    puts stderr "corners.tcl: option '[lindex $options end]' has no value"
+    exit 1
+}
+foreach {option value} $options {
+    switch -- $option {
+        -temp   { set temp $value }
+        -vdd    { set vdd $value }
+        default {
+            puts stderr "corners.tcl: unknown option '$option' (-temp or -vdd)"
+            exit 1
+        }
+    }
+}
+
 set found 0
 foreach {corner fet res cap ctemp cvdd} $corners {
     if {$corner ne $name} { continue }

@@ -3,19 +3,24 @@
 # run.tcl : runs one bench deck by hand at one corner
 # ---------------------------------------------------------------------------
 #
-# tclsh sim/run.tcl BENCH CORNER [TEMP] [VDD]   (from the project root)
+# tclsh sim/run.tcl BENCH CORNER [-temp C] [-vdd V]   (from the project root)
 
-lassign $argv bench corner temp vdd
+lassign $argv bench corner
+set options [lrange $argv 2 end]
 set root [pwd]
 set tag $corner
-if {$temp ne ""} { append tag _${temp}C }
-if {$vdd ne ""}  { append tag _${vdd}V }
+foreach {option value} $options {
+    switch -- $option {
+        -temp { append tag _${value}C }
+        -vdd  { append tag _${value}V }
+    }
+}
 set dir $root/build/sim/$bench/$tag
 file delete -force $dir
 file mkdir $dir
 
 # header and cells
-if {[catch {exec tclsh sim/corners.tcl $dir/header.spice $corner {*}[lrange $argv 2 end]} message]} {
+if {[catch {exec tclsh sim/corners.tcl $dir/header.spice $corner {*}$options} message]} {
     puts stderr $message
     exit 1
 }
