@@ -598,6 +598,9 @@ def electrical(rows, verdicts, corners, label):
         "The characteristics of the run are given below.",
         ["Parameter", "Row", "Limit", "Worst", "At", "Typ", "Unit", "Source", "Status"],
         table_rows, [30, 12, 8, 8, 12, 8, 7, 10, 8]))
+    notes = reading_notes(rows, noise_code())
+    if notes:
+        parts.append(paragraph(" ".join(notes)))
     missed = []
     for row in rows:
         if row["missing"]:
@@ -613,6 +616,41 @@ def electrical(rows, verdicts, corners, label):
                                "that gave one."))
         parts.append("\n".join(missed))
     return "\n\n".join(parts)
+
+
+def noise_code():
+    """Trim code at which the noise bench reads the DDTA."""
+    deck = need(ROOT / "benches" / "noise.sp", "the noise bench")
+    match = re.search(r"^\.param\s+code=(\d+)", deck.read_text(), re.M)
+    if match is None:
+        raise DatasheetError(f"{deck}: no '.param code=N' line")
+    return int(match.group(1))
+
+
+def reading_notes(rows, code):
+    """What a row's own words leave out: where it is read, and where a row met
+    at the locked corners fails at the extremes."""
+    named = {row["name"]: row for row in rows}
+    notes = []
+    if "noise" in named:
+        notes.append(f"The noise rows are read at the ON output at code {code}.")
+    if "phase_err" in named:
+        notes.append("The phase_err rows give the phase between the fundamentals of IOUT "
+                     "and QOUT.")
+    reach = named.get("reach_range_high")
+    if reach and reach["status"] == "unmet" and reach["worst"] is not None:
+        met = [name for name in ("trim_freq", "range_high")
+               if name in named and named[name]["status"] == "met"]
+        if met:
+            verb = "are" if len(met) > 1 else "is"
+            notes.append(f"{joined(met)} {verb} met at {joined(CORNERS)}.")
+        consequence = "range_high fails there"
+        if reach["worst"] * 1e6 < trim.TARGET_HZ:
+            consequence = (f"range_high fails and no code trims to "
+                           f"{trim.TARGET_HZ / 1e6:.2f} MHz (trim_freq fails)")
+        notes.append(f"At {reach['where']} code 127 runs at {number(reach['worst'])} MHz, "
+                     f"so {consequence}.")
+    return notes
 
 
 def seconds(value):
@@ -653,6 +691,14 @@ def trim_section(results, steps, label):
         f"the macro at {seconds(trim.ENABLE_S)} and reads the frequency at IOUT from its "
         f"rising crossings. The code is changed with alterparam and reset rather than a "
         f"new start, so a mismatch sample keeps its draw through the search."), procedure,
+        paragraph(
+        f"The final run is read "
+        f"{span([edge - trim.ENABLE_S for edge in trim.FINAL_WINDOW_S])} after enable, "
+        f"before the frequency has settled. The adder's bias reaches it through an NMOS "
+        f"enable switch that is barely on with slow devices at -40 C and 1.62 V, and the "
+        f"frequency still rises while that bias settles. A code holds the 1% only at the "
+        f"supply and temperature at which it was trimmed. At a held code the frequency "
+        f"moves with the temperature (drift row) and with the supply."),
         list_table(
         f"In {label} the search at tt ran the codes below, in order.",
         ["Run", "Code", "f (MHz)"],

@@ -212,3 +212,44 @@ def test_sweep_that_names_no_run_is_refused(run_copy, fixture, doc):
     (doc / "sweep.csv").write_text("corner,code,f_mhz\ntt,0,5.2\n")
     with pytest.raises(datasheet.DatasheetError):
         build(run_copy, fixture, doc)
+
+
+# ---- reading notes under the table -----------------------------------------
+
+def note_rows(**rows):
+    return [{"name": name, "status": status, "worst": worst, "where": where}
+            for name, (status, worst, where) in rows.items()]
+
+
+def test_notes_name_the_noise_code_and_the_phase_definition():
+    notes = " ".join(datasheet.reading_notes(
+        note_rows(noise=("unmet", 33.3, "ff_hot"), phase_err=("met", 1.2, "tt")), 42))
+    assert "ON output at code 42" in notes
+    assert "fundamentals of IOUT and QOUT" in notes
+
+
+def test_reach_below_target_fails_the_trim_too():
+    notes = " ".join(datasheet.reading_notes(note_rows(
+        trim_freq=("met", 0.3, "tt"), range_high=("met", 8.66, "ss_cold"),
+        reach_range_high=("unmet", 7.04, "ss_cold, -40 C, 1.98 V")), 42))
+    assert "trim_freq and range_high are met at tt, ss_cold and ff_hot" in notes
+    assert "At ss_cold, -40 C, 1.98 V code 127 runs at 7.04 MHz" in notes
+    assert "no code trims to 8.00 MHz (trim_freq fails)" in notes
+
+
+def test_reach_above_target_fails_the_range_only():
+    notes = " ".join(datasheet.reading_notes(note_rows(
+        range_high=("met", 8.66, "ss_cold"),
+        reach_range_high=("unmet", 8.2, "ss_cold, -40 C, 1.98 V")), 42))
+    assert "range_high is met" in notes
+    assert "range_high fails there" in notes
+    assert "trim_freq fails" not in notes
+
+
+def test_no_note_for_a_met_reach_row():
+    assert datasheet.reading_notes(note_rows(
+        reach_range_high=("met", 8.5, "ss_cold, -40 C, 1.98 V")), 42) == []
+
+
+def test_noise_code_is_read_from_the_bench():
+    assert datasheet.noise_code() == 42
