@@ -59,6 +59,9 @@ Vinject       loop_ac   0  DC 0 AC 1
 
 .control
 set num_threads=1
+* With the trapezoidal rule ngspice stalled near 2 us at ss_cold once the DAC
+* base had 32 units; gear integration runs it in about 35 s to the same figures.
+option method=gear
 save i(vmeter_edge) i(vmeter_ramp) i(vsupply_edge) v(vbn_edge) v(vcm_edge) i(vsupply_loop) v(loop_return) v(loop_test)
 
 * ------------------------------------------------------------

@@ -200,12 +200,11 @@ are named in each row.
        -40 C, and its noise exceeded the limit at two crossings.
      - high
      - The OTA got wide cascoded PMOS loads, a cascoded ON output and larger
-       NMOS sinks; the DAC base is 28 units. Every code now oscillates at
-       1.98 V and at 1.62 V down to code 64, but code 0 falls under 150 mV
-       at 1.62 V and 85 C, THD is 8.6 to 27.7% at the extremes and code 127
-       reaches only 7.10 MHz at ss_cold, -40 C, 1.98 V (CI run of commit
-       c1c31ae), because the amplitude grows with the supply and the clamp
-       clips n2. Not met.
+       NMOS sinks; the DAC base is 32 units. Every code now oscillates at
+       every extreme (164 mV at the least), but THD is 6.6 to 14.1% at the
+       extremes and code 127 reaches only 7.04 MHz at ss_cold, -40 C, 1.98 V
+       (CI run of commit 4c2f0c0), because the amplitude grows with the
+       supply and the clamp clips n2. Not met.
      - the project's own rows reach_range_low, reach_range_high,
        reach_function and reach_thd (``at`` at every locked corner),
        noise_reach; ``make -j8 crossings`` (``doc/crossings.csv``); all in
@@ -306,10 +305,10 @@ are named in each row.
    * - B5
      - The frequency plan rested on f ~ I^0.5.
      - medium
-     - 28-LSB base. On the extracted core f goes as C^-0.5 and R^-0.15, so
+     - 32-LSB base. On the extracted core f goes as C^-0.5 and R^-0.15, so
        the C units were re-centred from 9.4 to 8.6 um: code 0 at ff_hot
-       7.35 MHz, code 127 at ss_cold 8.65 MHz, exponent 0.474 at tt (CI run
-       of commit c1c31ae).
+       7.26 MHz, code 127 at ss_cold 8.67 MHz, exponent 0.539 at tt (CI run
+       of commit 4c2f0c0).
      - range rows; reach rows with ``at``; dac_base row
 
 3. Findings while the model and the estimates were built
@@ -398,7 +397,8 @@ third revision in which the OTA stays linear and an amplitude loop (aq_agc)
 steers the adder's gain from n2. The findings and their state are listed
 below. The third revision was begun in this issue at schematic level
 (``doc/attempts/linear_core_1.rst`` to ``linear_core_3.rst``) and is not in
-the product yet, so every finding below is still open on the drawn core.
+the product yet, so the findings F1 to H1 are still open on the drawn core.
+H2 to H4 were found on the drawn core later.
 
 .. list-table::
    :header-rows: 1
@@ -535,6 +535,23 @@ the product yet, so every finding below is still open on the drawn core.
        code 127; a port analysis of attempt 3 traces this to the swing (the
        small-signal k' is 0.20 to 0.26 at tt over the codes, most of it the
        adder's lag, the rest of the spread the OTA's lead capacitor)
+   * - H2
+     - After trim, I led Q by 86.30 deg at ff, low R and C, -40 C, 1.98 V.
+     - high
+     - The ON sink's P copy is cascoded near the P diode's drain voltage;
+       plain, it carried 1.4 to 1.6 times the diode current.
+     - reach_phase_err and phase_err rows
+   * - H3
+     - ``make trim CORNER=tt VDD=1.62`` trimmed at 1.62 C and 1.80 V.
+     - medium
+     - Temperature and supply reach ``sim/corners.tcl`` as named options.
+     - ``tests/test_corners.py``
+   * - H4
+     - The trim's final run can read f before the adder's bias settles
+       through its NMOS enable switch; one ss_cold sample trimmed 5.7% high.
+     - high
+     - None yet; the datasheet's trim section says so.
+     - trim bench logs of the phase_err samples
 
 5. Noise and supply current of the second circuit
 =================================================
