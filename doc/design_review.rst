@@ -550,7 +550,8 @@ H2 to H4 were found on the drawn core later.
      - The trim's final run can read f before the adder's bias settles
        through its NMOS enable switch; one ss_cold sample trimmed 5.7% high.
      - high
-     - None yet; the datasheet's trim section says so.
+     - None yet: the issue that found it changes documents only; the
+       datasheet's trim section says so.
      - trim bench logs of the phase_err samples
 
 5. Noise and supply current of the second circuit
