@@ -81,6 +81,9 @@ Vs1 n1 p1 0
 Vs2 n2 p2 0
 B1  p1 0 V = {wave1}
 B2  p2 0 V = {wave2}
+
+* Sparse 1.3, not the trim's KLU: with KLU at tt, code 0 each run of this
+* deck took minutes where Sparse takes about 12 s
 .end
 """
 

@@ -57,6 +57,8 @@ Vt3   t3 0 0.3
 Vt2   t2 0 0.3
 Vt1   t1 0 0.3
 Vt0   t0 0 0.3
+* transient solver: KLU, as the trim's deck
+.options klu
 .control
 set num_threads=1
 tran 20n {stop}

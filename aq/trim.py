@@ -11,6 +11,7 @@ alterparam and reset, so a mismatch sample keeps its draw through the search.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import queue
@@ -34,6 +35,12 @@ FINAL_WINDOW_S = (20e-6, 30e-6)
 MIN_AMPLITUDE_V = 0.150
 FLAT_PCT = 2.0
 COMMAND_TIMEOUT_S = 900
+
+# The transient decks solve with KLU: at tt, code 40 the final run gave the
+# same frequency, THD, amplitude and phase as Sparse 1.3 to nine digits in 76
+# against 105 s. A reset reloads the deck's options, so the option is a deck
+# line; decks with .noise keep Sparse, which KLU breaks.
+KLU_OPTION = ".options klu"
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ("aq_bias", "aq_dac", "aq_buf")
@@ -124,6 +131,7 @@ def write_deck(workdir, header, netlists):
               f".include {ROOT / 'benches' / 'mixer_load.spice'}",
               f".param code=64 ten={ENABLE_S}",
               f".include {ROOT / 'benches' / 'top_harness.spice'}",
+              KLU_OPTION,
               ".end"]
     deck = workdir / "trim.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -144,8 +152,25 @@ def run_code(session, code, stop, step=FINAL_STEP_S):
 
 # ---- search ---------------------------------------------------------------
 
+# The search's law: the tail current is (BASE_LSB + code) DAC units by
+# design (the dac_base row reads 32 at every corner) and f goes about as its
+# square root (code 64 against 32 gives an exponent of 0.55 at tt). The law
+# only picks the next code to run; the bracket decides.
+BASE_LSB = 32
+NOMINAL_EXPONENT = 0.5
+INTERPOLATED_RUNS = 6
+
 def search(frequency, measured=None):
-    """Bisect on the bits from the MSB, then take the nearer neighbour.
+    """Brackets 8.00 MHz between two adjacent codes and returns the nearer.
+
+    The first run is at code 64. The next code comes from the law
+    f ~ (BASE_LSB + code)^k: k = 1/2 after one run, then the secant of ln f
+    against ln(BASE_LSB + code) through the two codes that bracket the target,
+    or through the last two runs while one side is still open. The code is
+    rounded and kept strictly inside the bracket, so the bracket shrinks on
+    every run; after INTERPOLATED_RUNS runs each next code is the bracket's
+    middle, as in bisection, so a law far from the assumed one still ends.
+    A code under code 0's frequency or above code 127's ends at the rail.
     frequency(code) runs the oscillator at a code and returns Hz; measured,
     when given, receives every code's search figure."""
     measured = {} if measured is None else measured
@@ -155,13 +180,45 @@ def search(frequency, measured=None):
             measured[code] = frequency(code)
         return measured[code]
 
-    code = 0
-    for bit in range(6, -1, -1):
-        trial = code | (1 << bit)
-        if measure(trial) <= TARGET_HZ:
-            code = trial
-    candidates = [code] + ([code + 1] if code < 127 else [])
-    return min(candidates, key=lambda c: abs(measure(c) - TARGET_HZ))
+    low, high = -1, 128          # highest code at or under the target, lowest above
+    order = []
+    code = 64
+    while True:
+        order.append(code)
+        if measure(code) <= TARGET_HZ:
+            low = code
+        else:
+            high = code
+        if high == low + 1:
+            break
+        if len(order) < INTERPOLATED_RUNS:
+            code = interpolated_code(measured, low, high, order)
+        else:
+            code = (low + high) // 2
+        code = min(max(code, low + 1), high - 1)
+    if low < 0:
+        return 0
+    if high > 127:
+        return 127
+    return min((low, high), key=lambda c: abs(measure(c) - TARGET_HZ))
+
+
+def interpolated_code(measured, low, high, order):
+    """The code at which the law through the bracket (or the last two runs)
+    reaches the target, rounded."""
+    if low >= 0 and high <= 127:
+        a, b = low, high
+    elif len(order) >= 2:
+        a, b = order[-2], order[-1]
+    else:
+        a = b = order[-1]
+    xa, xb = math.log(BASE_LSB + a), math.log(BASE_LSB + b)
+    ya, yb = math.log(measured[a]), math.log(measured[b])
+    slope = (yb - ya) / (xb - xa) if a != b else 0.0
+    if not 0.05 < slope < 5.0:
+        slope = NOMINAL_EXPONENT
+    x = xb + (math.log(TARGET_HZ) - yb) / slope
+    return round(math.exp(min(x, math.log(BASE_LSB + 200))) - BASE_LSB)
 
 
 def refine(measured, code, f_final, final_frequency, search_frequency=None):

@@ -8,6 +8,10 @@ range bench: whole oscillator at codes 0 and 127 before trim
 .include mixer_load.spice
 .include top_harness.spice
 
+* KLU solves the transients: on the trim's final run at tt, code 40 it read
+* the same figures as Sparse 1.3 to nine digits in three quarters of the time.
+.options klu
+
 .control
 set num_threads=1
 save v(iout) v(qout)

@@ -42,6 +42,10 @@ Vmx   vmx  0  1.0
 Xloadi iout vlo vmx 0 aq_mixer_load
 Xloadq qout vlo vmx 0 aq_mixer_load
 
+* KLU solves the transients: on the trim's final run at tt, code 40 it read
+* the same figures as Sparse 1.3 to nine digits in three quarters of the time.
+.options klu
+
 .control
 set num_threads=1
 save v(iout) v(qout)

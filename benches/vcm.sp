@@ -55,6 +55,9 @@ setplot const
 * does not count as ripple.
 alter vsupply_copy dc = 0
 save v(xtop.vcm) v(iout)
+* KLU for the transient (the same figures as Sparse 1.3 on the trim's final
+* run, faster); the noise run above keeps Sparse, which KLU breaks
+option klu
 tran 1n 10.5u 0 2n
 meas tran iout_mid avg v(iout) from=6u to=10u
 meas tran cycle_start when v(iout)=iout_mid rise=1 td=6u

@@ -664,12 +664,14 @@ def span(window):
 def trim_section(results, steps, label):
     target = f"{trim.TARGET_HZ / 1e6:.2f} MHz"
     procedure = "\n".join([
-        f"#. Seven short runs of {seconds(trim.SEARCH_STOP_S)} at a largest time step of "
+        f"#. Short runs of {seconds(trim.SEARCH_STOP_S)} at a largest time step of "
         f"{trim.SEARCH_STEP_S * 1e9:g} ns, each read from "
-        f"{span(trim.SEARCH_WINDOW_S)}, set the code one bit at a time from "
-        f"CODE[6] down. A bit is kept when the frequency with it set is at most {target}.",
-        f"#. The code found and the code above it are compared, and the one nearer "
-        f"{target} is taken.",
+        f"{span(trim.SEARCH_WINDOW_S)}, close in on {target} from code 64 until two "
+        f"adjacent codes bracket it. Each next code is where the law f ~ "
+        f"({trim.BASE_LSB} + code)^k through the bracket (or the last two runs) meets "
+        f"{target}, inside the bracket; after {trim.INTERPOLATED_RUNS} runs it is the "
+        f"bracket's middle. A law like the oscillator's takes four runs.",
+        f"#. Of the two codes that bracket {target}, the one nearer is taken.",
         f"#. A final run of {seconds(trim.FINAL_STOP_S)} at that code and a largest time "
         f"step of {trim.FINAL_STEP_S * 1e9:g} ns, read from "
         f"{span(trim.FINAL_WINDOW_S)}, gives the frequency, the "

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import random
 
 import pytest
 
@@ -46,7 +47,41 @@ def test_out_of_range_ends_at_the_rails():
 def test_each_code_is_simulated_once():
     _, asked = recorded_search(square_root_law(5.25e6))
     assert len(asked) == len(set(asked))
-    assert len(asked) <= 8
+
+
+@pytest.mark.parametrize("exponent", [0.3, 0.45, 0.55, 0.8])
+@pytest.mark.parametrize("f_code0", [4.0e6, 5.25e6, 6.6e6, 7.9e6])
+def test_law_like_the_oscillator_takes_four_runs(f_code0, exponent):
+    law = lambda code: f_code0 * ((32 + code) / 32) ** exponent  # noqa: E731
+    code, asked = recorded_search(law)
+    assert code == nearest(law)
+    assert len(asked) <= 4
+
+
+# The search figures of the tt trim in the CI run of commit e52c54a, where
+# the bisection ran 64, 32, 48, 40, 44, 42 and 41; other codes follow the
+# law through codes 32 and 64.
+TT_SEARCH = {64: 9.3538e6, 32: 7.4725e6, 48: 8.4703e6, 40: 7.9913e6,
+             44: 8.2404e6, 42: 8.1204e6, 41: 8.0572e6, 39: 7.9347e6}
+
+
+def test_tt_search_keeps_the_bisection_code():
+    code, asked = recorded_search(
+        lambda c: TT_SEARCH.get(c, 7.4725e6 * ((32 + c) / 64) ** 0.554))
+    assert code == 40
+    assert asked == [64, 38, 40, 41]
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_any_monotone_law_ends_at_the_nearest_code(seed):
+    rng = random.Random(seed)
+    steps = sorted(rng.uniform(2e6, 12e6) for _ in range(128))
+    if seed % 2:
+        steps = [steps[code // 16 * 16] + code for code in range(128)]  # plateaus
+    code, asked = recorded_search(lambda c: steps[c])
+    assert code == nearest(lambda c: steps[c])
+    assert len(asked) == len(set(asked))
+    assert len(asked) <= trim.INTERPOLATED_RUNS + 7
 
 
 # ---- the core that a trim reads -------------------------------------------
