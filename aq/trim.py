@@ -170,7 +170,7 @@ def search(frequency, measured=None):
     rounded and kept strictly inside the bracket, so the bracket shrinks on
     every run; after INTERPOLATED_RUNS runs each next code is the bracket's
     middle, as in bisection, so a law far from the assumed one still ends.
-    A code under code 0's frequency or above code 127's ends at the rail.
+    A target under code 0's frequency or above code 127's ends at that rail.
     frequency(code) runs the oscillator at a code and returns Hz; measured,
     when given, receives every code's search figure."""
     measured = {} if measured is None else measured

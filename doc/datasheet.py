@@ -670,7 +670,7 @@ def trim_section(results, steps, label):
         f"adjacent codes bracket it. Each next code is where the law f ~ "
         f"({trim.BASE_LSB} + code)^k through the bracket (or the last two runs) meets "
         f"{target}, inside the bracket; after {trim.INTERPOLATED_RUNS} runs it is the "
-        f"bracket's middle. A law like the oscillator's takes four runs.",
+        f"bracket's middle.",
         f"#. Of the two codes that bracket {target}, the one nearer is taken.",
         f"#. A final run of {seconds(trim.FINAL_STOP_S)} at that code and a largest time "
         f"step of {trim.FINAL_STEP_S * 1e9:g} ns, read from "

@@ -454,9 +454,11 @@ H2 to H4 were found on the drawn core later.
        minutes asked for; the model bench ran up to six ngspice sessions in
        one signoff worker.
      - high
-     - Each configuration's wall time is printed in the CI log. The model
-       from the equations of the linear loop, with one ngspice process at a
-       time, waits for the third revision.
+     - Each configuration's wall time is printed in the CI log. The landing
+       CI after commit e52c54a passed 7200 s; KLU for the transients, an
+       interpolating trim search and 4 ns start-up runs brought the CI run
+       of commit 36059ed to 4732 s. The equation model waits for the third
+       revision.
      - the CI log; pending row ci_time
    * - F6
      - The model is a fitted law in the log of the tail current through a
