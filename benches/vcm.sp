@@ -55,8 +55,9 @@ setplot const
 * does not count as ripple.
 alter vsupply_copy dc = 0
 save v(xtop.vcm) v(iout)
-* KLU for the transient (the same figures as Sparse 1.3 on the trim's final
-* run, faster); the noise run above keeps Sparse, which KLU breaks
+* KLU for the transient, which is faster; here the ripple at tt moved from
+* 6.894 mV under Sparse 1.3 to 6.890 mV (CI runs of commits e52c54a and
+* 36059ed). The noise run above keeps Sparse, which KLU breaks
 option klu
 tran 1n 10.5u 0 2n
 meas tran iout_mid avg v(iout) from=6u to=10u
